@@ -1,0 +1,154 @@
+tekflash decision bench
+* ============================================================================
+* decision.sp  clock edge to RS output, 5 mV overdrive, taps 1 and 7
+* ============================================================================
+.include cells/tf_slice.spice
+.include cells/tf_core.spice
+
+* supplies, references, ladder
+Vdd   vdd   0     {vdd}
+Vrt   vrts  0     0.800
+Vrb   vrbs  0     0.640
+Rrt   vrts  vrt   10
+Rrb   vrbs  vrb   10
+XLAD  vrt vrb t1 t2 t3 t4 t5 t6 t7 0 tf_ladder
+XWT1  t1 0 cparasitic c=20f
+XWT7  t7 0 cparasitic c=20f
+
+* clocks
+Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
+Vckb  ckbs  0     PULSE({vdd} 0 1n 50p 50p 0.95n 2n)
+Rcka  ckas  cka   50
+Rckb  ckbs  ckb   50
+Vten  testen 0    0
+
+* inputs 5 mV either side of the tap, opposite at every CKA edge
+Vin1  src1  0     PWL(0 0.7850 2n 0.7850 2.1n 0.7750 4n 0.7750 4.1n 0.7850 6n 0.7850 6.1n 0.7750 8n 0.7750 8.1n 0.7850 10n 0.7850 10.1n 0.7750)
+Vin7  src7  0     PWL(0 0.6650 2n 0.6650 2.1n 0.6550 4n 0.6550 4.1n 0.6650 6n 0.6650 6.1n 0.6550 8n 0.6550 8.1n 0.6650 10n 0.6650 10.1n 0.6550)
+Rin1  src1  pmt1  50
+Rin7  src7  pmt7  50
+Vts1  test1 0     0.800
+Vts7  test7 0     0.800
+XMX1  pmt1 test1 testen vin1 vdd 0 tf_inmux
+XMX7  pmt7 test7 testen vin7 vdd 0 tf_inmux
+XWV1  vin1 0 cparasitic c=60f
+XWV7  vin7 0 cparasitic c=60f
+
+XC1   vin1 t1 cka ckb qa1 qb1 vdd 0 tf_core
+XC7   vin7 t7 cka ckb qa7 qb7 vdd 0 tf_core
+Cqa1  qa1 0 5f
+Cqb1  qb1 0 5f
+Cqa7  qa7 0 5f
+Cqb7  qb7 0 5f
+
+.save v(vdd) v(cka) v(qa1) v(qa7) v(xc1.xa.ck2) v(xc7.xa.ck2)
++ v(xc1.xa.o1p) v(xc1.xa.o1n) v(xc7.xa.o1p) v(xc7.xa.o1n)
+.tran 5p 12n
+
+* worst delay over the edges at 5 to 11 ns
+* Each time starts at the half period, so a slice that never switches reads 1 ns
+* and a failed measure cannot pass.
+.control
+run
+meas tran vddv find v(vdd) at=0.5n
+let half = vddv / 2
+let tdec = 0
+let diff = 10
+
+* tap 1
+let tpin = 6e-9
+let tq = tpin + 1e-9
+let tfire = tpin + 1e-9
+meas tran tpin when v(cka)=$&half rise=1 td=4.5e-9
+meas tran tq when v(qa1)=$&half fall=1 td=$&tpin
+meas tran tfire when v(xc1.xa.ck2)=$&half rise=1 td=$&tpin
+meas tran dfp find v(xc1.xa.o1p) at=$&tfire
+meas tran dfn find v(xc1.xa.o1n) at=$&tfire
+let delay = min(tq - tpin, 1e-9)
+let tdec = max(tdec, delay)
+let diff = min(diff, abs(dfp - dfn))
+let tpin = 8e-9
+let tq = tpin + 1e-9
+let tfire = tpin + 1e-9
+meas tran tpin when v(cka)=$&half rise=1 td=6.5e-9
+meas tran tq when v(qa1)=$&half rise=1 td=$&tpin
+meas tran tfire when v(xc1.xa.ck2)=$&half rise=1 td=$&tpin
+meas tran dfp find v(xc1.xa.o1p) at=$&tfire
+meas tran dfn find v(xc1.xa.o1n) at=$&tfire
+let delay = min(tq - tpin, 1e-9)
+let tdec = max(tdec, delay)
+let diff = min(diff, abs(dfp - dfn))
+let tpin = 10e-9
+let tq = tpin + 1e-9
+let tfire = tpin + 1e-9
+meas tran tpin when v(cka)=$&half rise=1 td=8.5e-9
+meas tran tq when v(qa1)=$&half fall=1 td=$&tpin
+meas tran tfire when v(xc1.xa.ck2)=$&half rise=1 td=$&tpin
+meas tran dfp find v(xc1.xa.o1p) at=$&tfire
+meas tran dfn find v(xc1.xa.o1n) at=$&tfire
+let delay = min(tq - tpin, 1e-9)
+let tdec = max(tdec, delay)
+let diff = min(diff, abs(dfp - dfn))
+let tpin = 12e-9
+let tq = tpin + 1e-9
+let tfire = tpin + 1e-9
+meas tran tpin when v(cka)=$&half rise=1 td=10.5e-9
+meas tran tq when v(qa1)=$&half rise=1 td=$&tpin
+meas tran tfire when v(xc1.xa.ck2)=$&half rise=1 td=$&tpin
+meas tran dfp find v(xc1.xa.o1p) at=$&tfire
+meas tran dfn find v(xc1.xa.o1n) at=$&tfire
+let delay = min(tq - tpin, 1e-9)
+let tdec = max(tdec, delay)
+let diff = min(diff, abs(dfp - dfn))
+
+* tap 7
+let tpin = 6e-9
+let tq = tpin + 1e-9
+let tfire = tpin + 1e-9
+meas tran tpin when v(cka)=$&half rise=1 td=4.5e-9
+meas tran tq when v(qa7)=$&half fall=1 td=$&tpin
+meas tran tfire when v(xc7.xa.ck2)=$&half rise=1 td=$&tpin
+meas tran dfp find v(xc7.xa.o1p) at=$&tfire
+meas tran dfn find v(xc7.xa.o1n) at=$&tfire
+let delay = min(tq - tpin, 1e-9)
+let tdec = max(tdec, delay)
+let diff = min(diff, abs(dfp - dfn))
+let tpin = 8e-9
+let tq = tpin + 1e-9
+let tfire = tpin + 1e-9
+meas tran tpin when v(cka)=$&half rise=1 td=6.5e-9
+meas tran tq when v(qa7)=$&half rise=1 td=$&tpin
+meas tran tfire when v(xc7.xa.ck2)=$&half rise=1 td=$&tpin
+meas tran dfp find v(xc7.xa.o1p) at=$&tfire
+meas tran dfn find v(xc7.xa.o1n) at=$&tfire
+let delay = min(tq - tpin, 1e-9)
+let tdec = max(tdec, delay)
+let diff = min(diff, abs(dfp - dfn))
+let tpin = 10e-9
+let tq = tpin + 1e-9
+let tfire = tpin + 1e-9
+meas tran tpin when v(cka)=$&half rise=1 td=8.5e-9
+meas tran tq when v(qa7)=$&half fall=1 td=$&tpin
+meas tran tfire when v(xc7.xa.ck2)=$&half rise=1 td=$&tpin
+meas tran dfp find v(xc7.xa.o1p) at=$&tfire
+meas tran dfn find v(xc7.xa.o1n) at=$&tfire
+let delay = min(tq - tpin, 1e-9)
+let tdec = max(tdec, delay)
+let diff = min(diff, abs(dfp - dfn))
+let tpin = 12e-9
+let tq = tpin + 1e-9
+let tfire = tpin + 1e-9
+meas tran tpin when v(cka)=$&half rise=1 td=10.5e-9
+meas tran tq when v(qa7)=$&half rise=1 td=$&tpin
+meas tran tfire when v(xc7.xa.ck2)=$&half rise=1 td=$&tpin
+meas tran dfp find v(xc7.xa.o1p) at=$&tfire
+meas tran dfn find v(xc7.xa.o1n) at=$&tfire
+let delay = min(tq - tpin, 1e-9)
+let tdec = max(tdec, delay)
+let diff = min(diff, abs(dfp - dfn))
+
+let tdec_ns = tdec * 1e9
+let sa1_diff_mv = diff * 1e3
+print tdec_ns sa1_diff_mv
+.endc
+.end

@@ -1,0 +1,82 @@
+tekflash hysteresis bench
+* ============================================================================
+* hysteresis.sp  trip points after decisions 50 mV either side
+* ============================================================================
+.include cells/tf_slice.spice
+.include cells/tf_core.spice
+
+* supplies, references, ladder
+Vdd   vdd   0     {vdd}
+Vrt   vrts  0     0.800
+Vrb   vrbs  0     0.640
+Rrt   vrts  vrt   10
+Rrb   vrbs  vrb   10
+XLAD  vrt vrb t1 t2 t3 t4 t5 t6 t7 0 tf_ladder
+XWT   t4 0 cparasitic c=20f
+
+* clocks
+Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
+Vckb  ckbs  0     PULSE({vdd} 0 1n 50p 50p 0.95n 2n)
+Rcka  ckas  cka   50
+Rckb  ckbs  ckb   50
+Ven   testen 0    0
+Vtst  test  0     0.800
+
+* first copy: previous decision 50 mV above the tap
+Vtru  trialu 0    0.720
+Vpru  srcu  trialu PWL(0 0.05 1.9n 0.05 2.0n 0)
+Rsru  srcu  pmtu  50
+XMXU  pmtu test testen vinu vdd 0 tf_inmux
+XWVU  vinu  0     cparasitic c=60f
+XDU   vinu t4 cka ckb qau qbu vdd 0 tf_core
+
+* second copy: previous decision 50 mV below the tap
+Vtrd  triald 0    0.720
+Vprd  srcd  triald PWL(0 -0.05 1.9n -0.05 2.0n 0)
+Rsrd  srcd  pmtd  50
+XMXD  pmtd test testen vind vdd 0 tf_inmux
+XWVD  vind  0     cparasitic c=60f
+XDD   vind t4 cka ckb qad qbd vdd 0 tf_core
+
+Cqau  qau 0 5f
+Cqbu  qbu 0 5f
+Cqad  qad 0 5f
+Cqbd  qbd 0 5f
+
+.save v(qau) v(qad) v(vdd)
+.tran 5p 4.9n
+
+* both trip points bisected side by side
+.control
+let lou = 0.695
+let hiu = 0.745
+let lod = 0.695
+let hid = 0.745
+let k = 0
+while k < 16
+  let midu = (lou + hiu) / 2
+  let midd = (lod + hid) / 2
+  alter vtru dc = $&midu
+  alter vtrd dc = $&midd
+  run
+  meas tran qu find v(qau) at=4.8n
+  meas tran qd find v(qad) at=4.8n
+  meas tran vdd_now find v(vdd) at=4.8n
+  if qu > vdd_now / 2
+    let lou = midu
+  else
+    let hiu = midu
+  end
+  if qd > vdd_now / 2
+    let lod = midd
+  else
+    let hid = midd
+  end
+  let k = k + 1
+end
+let trip_above_mv = 1e3 * ((lou + hiu) / 2 - 0.72)
+let trip_below_mv = 1e3 * ((lod + hid) / 2 - 0.72)
+let hyst_mv = abs(trip_above_mv - trip_below_mv)
+print hyst_mv trip_above_mv trip_below_mv
+.endc
+.end
