@@ -15,9 +15,9 @@ XLAD  vrt vrb t1 t2 t3 t4 t5 t6 t7 0 tf_ladder
 XWT1  t1 0 cparasitic c=20f
 XWT7  t7 0 cparasitic c=20f
 
-* clocks
+* clocks, both low until the first CKA edge
 Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
-Vckb  ckbs  0     PULSE({vdd} 0 1n 50p 50p 0.95n 2n)
+Vckb  ckbs  0     PULSE(0 {vdd} 2n 50p 50p 0.95n 2n)
 Rcka  ckas  cka   50
 Rckb  ckbs  ckb   50
 Vten  testen 0    0
@@ -41,6 +41,12 @@ Cqb1  qb1 0 5f
 Cqa7  qa7 0 5f
 Cqb7  qb7 0 5f
 
+
+* both phases start in reset, latches start at 0
+.nodeset v(xc1.xa.xlat.l)=0 v(xc1.xa.xlat.ln)={vdd}
++ v(xc1.xb.xlat.l)=0 v(xc1.xb.xlat.ln)={vdd}
++ v(xc7.xa.xlat.l)=0 v(xc7.xa.xlat.ln)={vdd}
++ v(xc7.xb.xlat.l)=0 v(xc7.xb.xlat.ln)={vdd}
 .save v(vdd) v(cka) v(qa1) v(qa7) v(xc1.xa.ck2) v(xc7.xa.ck2)
 + v(xc1.xa.o1p) v(xc1.xa.o1n) v(xc7.xa.o1p) v(xc7.xa.o1n)
 .tran 5p 12n

@@ -14,9 +14,9 @@ Rrb   vrbs  vrb   10
 XLAD  vrt vrb t1 t2 t3 t4 t5 t6 t7 0 tf_ladder
 XWT   t4 0 cparasitic c=20f
 
-* clocks
+* clocks, both low until the first CKA edge
 Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
-Vckb  ckbs  0     PULSE({vdd} 0 1n 50p 50p 0.95n 2n)
+Vckb  ckbs  0     PULSE(0 {vdd} 2n 50p 50p 0.95n 2n)
 Rcka  ckas  cka   50
 Rckb  ckbs  ckb   50
 Ven   testen 0    0
@@ -43,6 +43,12 @@ Cqbu  qbu 0 5f
 Cqad  qad 0 5f
 Cqbd  qbd 0 5f
 
+
+* both phases start in reset, latches start at 0
+.nodeset v(xdu.xa.xlat.l)=0 v(xdu.xa.xlat.ln)={vdd}
++ v(xdu.xb.xlat.l)=0 v(xdu.xb.xlat.ln)={vdd}
++ v(xdd.xa.xlat.l)=0 v(xdd.xa.xlat.ln)={vdd}
++ v(xdd.xb.xlat.l)=0 v(xdd.xb.xlat.ln)={vdd}
 .save v(qau) v(qad) v(vdd)
 .tran 5p 4.9n
 

@@ -14,9 +14,9 @@ Rrb   vrbs  vrb   10
 XLAD  vrt vrb t1 t2 t3 t4 t5 t6 t7 0 tf_ladder
 XWT   t4 0 cparasitic c=20f
 
-* clocks
+* clocks, both low until the first CKA edge
 Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
-Vckb  ckbs  0     PULSE({vdd} 0 1n 50p 50p 0.95n 2n)
+Vckb  ckbs  0     PULSE(0 {vdd} 2n 50p 50p 0.95n 2n)
 Rcka  ckas  cka   50
 Rckb  ckbs  ckb   50
 
@@ -33,6 +33,10 @@ XDUT  vin t4 cka ckb qa qb vdd 0 tf_core
 Cqa   qa 0 5f
 Cqb   qb 0 5f
 
+
+* both phases start in reset, latches start at 0
+.nodeset v(xdut.xa.xlat.l)=0 v(xdut.xa.xlat.ln)={vdd}
++ v(xdut.xb.xlat.l)=0 v(xdut.xb.xlat.ln)={vdd}
 .save v(qa) v(t4) v(vdd)
 .tran 5p 4.9n
 

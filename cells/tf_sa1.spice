@@ -25,7 +25,7 @@ XM6   OUTP OUTN VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
 * precharge while CK is low
 XMP1  OUTN CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
 XMP2  OUTP CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
-XMP3  X    CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
-XMP4  Y    CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
+XMP3  X    CK   VDD  VDD  sg13_lv_pmos w=1.0u l=0.13u   $ half the output precharge: drains start lower, latch pair conducts sooner
+XMP4  Y    CK   VDD  VDD  sg13_lv_pmos w=1.0u l=0.13u
 
 .ends tf_sa1

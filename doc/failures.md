@@ -1,0 +1,52 @@
+# tekflash design failures
+
+Each note gives what failed, its cause and the fix. Figures come from single-bench ngspice runs of the schematic at the named corner.
+
+## 1. SA1 reset not finished when the switches closed
+
+At tt the sampled gate sat 32 mV above its sample when the switch closed again, so each closing dumped charge on the bus and the tap. The cause was 1 um precharge devices against the tail current, which left the drains at 0.59 V and slowed the reset. The precharge devices were made 2 um.
+
+## 2. Switches closed for only 250 ps
+
+The first late-clock chain used L = 0.5 um inverters and held CKS high for 800 ps after CK1 fell. The gates then tracked for 250 ps a period, the previous sample leaked into the next decision, and a 5 mV input gave the wrong answer at tt. The chain was rebuilt from short-channel inverters, and CKS was moved onto a NAND of the first clock stage and the late copy.
+
+## 3. SA2 input pair loaded SA1
+
+An SA2 pair of 1 um2 put about 15 fF on each SA1 output and slowed SA1 to 0.7 ns at tt. SA2 only has to amplify a difference that SA1 has already regenerated, so its pair became 2 um by 0.13 um.
+
+## 4. PMOS sampling switches did not settle at ss_cold
+
+With the n-well on VDD, a 3 um switch measured 3.7 kohm at 0.72 V and 10 kohm at 0.64 V at ss_cold, 1.08 V, -40 C. The gates kept 4 mV of the previous sample, and a 5 mV input reached SA1 as 1 mV. Each switch now has its own n-well tied to its input, which removes the body effect, and is 6 um wide: 2.4 kohm at 0.64 V. The larger switch raised the injection, which is part of failure 7.
+
+## 5. Input mux above 250 ohm at ss_cold
+
+The transmission gates with n-wells on VDD measured 760 ohm at 0.64 V at ss_cold. The n-wells now sit on VIN and the PMOS devices are 60 um wide, which gives 237 ohm at 0.64 V, 128 ohm at 0.72 V and 86 ohm at 0.80 V. A deselected pin must stay below VIN plus 0.5 V.
+
+## 6. Decision time at ss_cold
+
+At ss_cold the sum Vtn + |Vtp| (about 0.56 V each at -40 C) exceeds the 1.08 V supply, so SA1's cross-coupled pair passes through a region where both devices are in weak inversion, and regeneration of a 5 mV input stalls there. A timing breakdown at -40 C showed the rest of the path to be slow too: SA2's latch node and the RS latch each wait for a falling input to pass VDD - |Vtp|, about 0.5 V. The attempts below were each measured at 5 mV on tap 4 with the previous decision opposite, rising and falling Q.
+
+| Attempt | Change | ss_cold, -40 C |
+|---|---|---|
+| 1 | first cut: four-stage clock buffer, NAND-NAND-inverter completion gate, two-inverter latch outputs | 1.22 ns |
+| 2 | two-stage CK1, one-stage AOI completion gate, Q taken from the far latch node through one inverter | 1.06 and 0.95 ns |
+| 3 | SA2 tail and latch devices doubled, then a sweep of SA1's latch devices (NMOS 2 to 6 um, PMOS 2 to 4 um) | no size better than attempt 2 |
+| 4 | SA1 drain precharge at half the output precharge (1 um), and latch outputs taken from two more NANDs on the latch inputs, so a falling SN reaches Q in one stage | 0.83 and 0.90 ns |
+
+With attempt 4 the decision bench (taps 1 and 7) gives 0.887 ns at -40 C and 0.839 ns at 85 C, which meets the row with 13 ps to spare. The weaker drain precharge leaves SA1's drains lower in reset, so the latch pair conducts sooner in evaluation.
+
+## 7. Kickback at the PMT pin
+
+The kickback bench gives 28.8 mV at the pin and 63 mV on the bus at tt, against 4 mV. The net charge through the 50 ohm source in the 0.5 ns after an edge is only 2 to 3 fC, so the pin sees fast bursts that mostly cancel. They come from the 6 um switches' channel charge and overlap (the isolated gates jump 85 to 140 mV at ss_cold when CKS rises) and from the drains moving while a gate is still connected. The attempts below were run on a reduced bench (one real tf_core on tap 7 and the other six cores as six times its input and clock current), which reproduced the seven-core deck's 28.9 mV at tt to 0.1 mV. Pin figures are at 0.80 V and 0.66 V.
+
+| Attempt | Change | tt | ss_cold | ff_hot | Note |
+|---|---|---|---|---|---|
+| 1 | half-size dummies on the gate side, clocked by an inverted CKS | 25.8 / 21.8 | 17.5 / 13.0 | 37.3 / 33.6 | the inverse lags CKS by 40 to 50 ps, so the bursts do not cancel |
+| 2 | clocks retimed so that one phase's switches open as the other's close, evaluation held until the switches are off, slower CKS rise | 4.37 / 3.84 | 3.11 / 2.81 | 5.97 / 5.53 | adds about 250 ps at tt to the decision |
+| 3 | attempt 2 with two-finger switches and dummies and a 2.5 um CKS pull-up | 3.89 / 2.31 | 2.90 / 1.36 | 4.35 / 4.04 | SA1 no longer resolves 5 mV within the half period at ss_cold, -40 C |
+
+Meeting 4 mV with sampled gates needs the retiming, and the retiming costs 250 to 400 ps of decision time that the slice does not have (failure 6). At ff_hot the gates of the phase in reset climb back by 0.25 to 0.3 V about 0.13 ns after each edge and couple into the bus through the switch diffusions and their input-tied wells, which holds that corner above 4 mV. The first cut is kept, and the row stays open until the input structure changes (a continuous-time preamplifier per core, whose load on VIN does not switch, is the candidate) or SA1 becomes fast enough to pay for the retiming.
+
+## 8. Bench faults
+
+The offset bisection first moved the wrong bound (a 1 after the trial level means the level is below the trip point), so every sample ran to a rail of the search at plus or minus 25 mV. The decision bench first used node names that ngspice's control language read as variables, and a differential node pair that `meas` does not take. Both were found by their runs failing or giving rail values, and mended.
