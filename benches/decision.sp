@@ -27,8 +27,10 @@ Vin1  src1  0     PWL(0 0.7850 2n 0.7850 2.1n 0.7750 4n 0.7750 4.1n 0.7850 6n 0.
 Vin7  src7  0     PWL(0 0.6650 2n 0.6650 2.1n 0.6550 4n 0.6550 4.1n 0.6650 6n 0.6650 6.1n 0.6550 8n 0.6550 8.1n 0.6650 10n 0.6650 10.1n 0.6550)
 Rin1  src1  pmt1  50
 Rin7  src7  pmt7  50
-Vts1  test1 0     0.800
-Vts7  test7 0     0.800
+Vts1  tst1  0     0.800
+Vts7  tst7  0     0.800
+Rts1  tst1  test1 50
+Rts7  tst7  test7 50
 XMX1  pmt1 test1 testen vin1 vdd 0 tf_inmux
 XMX7  pmt7 test7 testen vin7 vdd 0 tf_inmux
 XWV1  vin1 0 cparasitic c=60f

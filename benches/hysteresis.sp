@@ -20,7 +20,8 @@ Vckb  ckbs  0     PULSE(0 {vdd} 2n 50p 50p 0.95n 2n)
 Rcka  ckas  cka   50
 Rckb  ckbs  ckb   50
 Ven   testen 0    0
-Vtst  test  0     0.800
+Vtst  tsts  0     0.800
+Rtst  tsts  test  50
 
 * first copy: previous decision 50 mV above the tap
 Vtru  trialu 0    0.720

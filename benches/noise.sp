@@ -7,8 +7,10 @@ tekflash noise bench
 Vdd   vdd   0     {vdd}
 Vck   ck    0     0
 Vcks  cks   0     0
-Vtap  inp   0     0.720
-Vin   inn   0     DC 0.720 AC 1
+Vtap  taps  0     0.720
+Rtap  taps  inp   10
+Vin   ins   0     DC 0.720 AC 1
+Rin   ins   inn   50
 XDUT  inp inn cks ck outp outn vdd 0 tf_sa1
 Cop   outp  0     6f
 Con   outn  0     6f

@@ -24,7 +24,8 @@ Rckb  ckbs  ckb   50
 Vtri  trial 0     0.720
 Vpre  srcp  trial PWL(0 0.05 1.9n 0.05 2.0n 0)
 Rsrc  srcp  pmt   50
-Vtst  test  0     0.800
+Vtst  tsts  0     0.800
+Rtst  tsts  test  50
 Ven   testen 0    0
 XMUX  pmt test testen vin vdd 0 tf_inmux
 XWV   vin   0     cparasitic c=60f
