@@ -14,7 +14,7 @@ XM1B  X    GP   S    VSS  sg13_lv_nmos w=4.0u l=0.5u ng=1   $ second finger, own
 XM2B  Y    GN   S    VSS  sg13_lv_nmos w=4.0u l=0.5u ng=1
 
 * tail, on in both phases
-XMT   S    VDD  VSS  VSS  sg13_lv_nmos w=2.0u l=0.13u   $ gate at VDD: ~150 uA in reset keeps the source near its evaluation level
+XMT   S    VDD  VSS  VSS  sg13_lv_nmos w=3.0u l=0.13u   $ gate at VDD: conducts in reset too, so the source keeps its evaluation level
 
 * cross-coupled latch
 XM3   OUTN OUTP X    VSS  sg13_lv_nmos w=3.0u l=0.13u   $ regeneration at ss_cold, where Vth is near VDD/2
@@ -25,7 +25,7 @@ XM6   OUTP OUTN VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
 * precharge while CK is low
 XMP1  OUTN CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
 XMP2  OUTP CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
-XMP3  X    CK   VDD  VDD  sg13_lv_pmos w=1.0u l=0.13u   $ half the output precharge: drains start lower, latch pair conducts sooner
-XMP4  Y    CK   VDD  VDD  sg13_lv_pmos w=1.0u l=0.13u
+XMP3  X    CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.26u   $ carries the reset current: long L for matching, weak so the drains start low
+XMP4  Y    CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.26u
 
 .ends tf_sa1

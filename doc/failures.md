@@ -33,7 +33,7 @@ At ss_cold the sum Vtn + |Vtp| (about 0.56 V each at -40 C) exceeds the 1.08 V s
 | 3 | SA2 tail and latch devices doubled, then a sweep of SA1's latch devices (NMOS 2 to 6 um, PMOS 2 to 4 um) | no size better than attempt 2 |
 | 4 | SA1 drain precharge at half the output precharge (1 um), and latch outputs taken from two more NANDs on the latch inputs, so a falling SN reaches Q in one stage | 0.83 and 0.90 ns |
 
-With attempt 4 the decision bench (taps 1 and 7) gives 0.887 ns at -40 C and 0.839 ns at 85 C, which meets the row with 13 ps to spare. The weaker drain precharge leaves SA1's drains lower in reset, so the latch pair conducts sooner in evaluation.
+With attempt 4 the decision bench (taps 1 and 7) gave 0.887 ns at -40 C and 0.839 ns at 85 C, which met the row with 13 ps to spare. The weaker drain precharge leaves SA1's drains lower in reset, so the latch pair conducts sooner in evaluation. The offset fix of failure 8 then gave 0.866 ns and 0.814 ns in the sign-off run.
 
 ## 7. Kickback at the PMT pin
 
@@ -47,6 +47,24 @@ The kickback bench gives 28.8 mV at the pin and 63 mV on the bus at tt, against 
 
 Meeting 4 mV with sampled gates needs the retiming, and the retiming costs 250 to 400 ps of decision time that the slice does not have (failure 6). At ff_hot the gates of the phase in reset climb back by 0.25 to 0.3 V about 0.13 ns after each edge and couple into the bus through the switch diffusions and their input-tied wells, which holds that corner above 4 mV. The first cut is kept, and the row stays open until the input structure changes (a continuous-time preamplifier per core, whose load on VIN does not switch, is the candidate) or SA1 becomes fast enough to pay for the retiming.
 
-## 8. Bench faults
+## 8. Offset sigma at ff_hot
+
+The first whole sign-off run gave an offset sigma of 5.40 mV at ff_hot over 30 samples (4.41 mV at tt and 3.66 mV at ss_cold). Runs with mismatch on one group of devices at a time, 12 samples each at ff_hot, put the input pair at 3.5 mV, SA1's latch at 2.9 mV and the precharge devices at 4.5 mV. The precharge devices count here because the always-on tail draws its current through them in reset, so their mismatch leaves the drains at unequal levels when evaluation starts. The changes below were measured the same way, with the decision bench at ss_cold, -40 C.
+
+| Change | Offset sigma, ff_hot, 12 samples | Decision, ss_cold, -40 C |
+|---|---|---|
+| none (1 um by 0.13 um drain precharge, 2 um tail) | 4.67 mV | 0.887 ns |
+| PMOS equalizers between the drains and between the outputs | 4.01 mV | 0.911 ns |
+| equalizers and 2 um by 0.26 um drain precharge | 2.99 mV | 0.953 ns |
+| 2 um by 0.26 um drain precharge | 2.14 mV | 0.918 ns |
+| the same with a 3 um tail | 2.17 mV | 0.866 ns |
+
+The last line was taken: the longer drain precharge has four times the area for matching and the same strength, and the wider tail buys back the decision time.
+
+## 9. Bench faults
 
 The offset bisection first moved the wrong bound (a 1 after the trial level means the level is below the trip point), so every sample ran to a rail of the search at plus or minus 25 mV. The decision bench first used node names that ngspice's control language read as variables, and a differential node pair that `meas` does not take. Both were found by their runs failing or giving rail values, and mended.
+
+The offset bench lost 7 of 90 runs at ss_cold because the operating point did not converge: CKB started high, so slice B's SA1 was evaluating at time zero and its latch sat at a balanced point. The offset, hysteresis and decision benches now start with both clocks low and the RS latches given a starting state.
+
+The test-mode bench read each bisection trial 1.5 ns after its clock edge. At ss_cold, a trial within a few microvolts of the trip point leaves SA2 firing late and the RS latch unresolved at that time, and the bench stopped on a level that was no logic level. Trials are now read 1.9 ns after the edge, where the sequencer takes Q, and a trial still unresolved there is kept out of the bracket.
