@@ -51,9 +51,9 @@ Cqb7  qb7 0 5f
 + v(xc7.xb.xlat.l)=0 v(xc7.xb.xlat.ln)={vdd}
 .save v(vdd) v(cka) v(qa1) v(qa7) v(xc1.xa.ck2) v(xc7.xa.ck2)
 + v(xc1.xa.o1p) v(xc1.xa.o1n) v(xc7.xa.o1p) v(xc7.xa.o1n)
-.tran 5p 12n
+.tran 5p 13n
 
-* worst delay over the edges at 5 to 11 ns
+* worst delay over the edges at 5 to 11 ns, Q falling at 5 and 9 ns and rising at 7 and 11 ns
 * Each time starts at the half period, so a slice that never switches reads 1 ns
 * and a failed measure cannot pass.
 .control
@@ -62,99 +62,33 @@ meas tran vddv find v(vdd) at=0.5n
 let half = vddv / 2
 let tdec = 0
 let diff = 10
-
-* tap 1
-let tpin = 6e-9
-let tq = tpin + 1e-9
-let tfire = tpin + 1e-9
-meas tran tpin when v(cka)=$&half rise=1 td=4.5e-9
-meas tran tq when v(qa1)=$&half fall=1 td=$&tpin
-meas tran tfire when v(xc1.xa.ck2)=$&half rise=1 td=$&tpin
-meas tran dfp find v(xc1.xa.o1p) at=$&tfire
-meas tran dfn find v(xc1.xa.o1n) at=$&tfire
-let delay = min(tq - tpin, 1e-9)
-let tdec = max(tdec, delay)
-let diff = min(diff, abs(dfp - dfn))
-let tpin = 8e-9
-let tq = tpin + 1e-9
-let tfire = tpin + 1e-9
-meas tran tpin when v(cka)=$&half rise=1 td=6.5e-9
-meas tran tq when v(qa1)=$&half rise=1 td=$&tpin
-meas tran tfire when v(xc1.xa.ck2)=$&half rise=1 td=$&tpin
-meas tran dfp find v(xc1.xa.o1p) at=$&tfire
-meas tran dfn find v(xc1.xa.o1n) at=$&tfire
-let delay = min(tq - tpin, 1e-9)
-let tdec = max(tdec, delay)
-let diff = min(diff, abs(dfp - dfn))
-let tpin = 10e-9
-let tq = tpin + 1e-9
-let tfire = tpin + 1e-9
-meas tran tpin when v(cka)=$&half rise=1 td=8.5e-9
-meas tran tq when v(qa1)=$&half fall=1 td=$&tpin
-meas tran tfire when v(xc1.xa.ck2)=$&half rise=1 td=$&tpin
-meas tran dfp find v(xc1.xa.o1p) at=$&tfire
-meas tran dfn find v(xc1.xa.o1n) at=$&tfire
-let delay = min(tq - tpin, 1e-9)
-let tdec = max(tdec, delay)
-let diff = min(diff, abs(dfp - dfn))
-let tpin = 12e-9
-let tq = tpin + 1e-9
-let tfire = tpin + 1e-9
-meas tran tpin when v(cka)=$&half rise=1 td=10.5e-9
-meas tran tq when v(qa1)=$&half rise=1 td=$&tpin
-meas tran tfire when v(xc1.xa.ck2)=$&half rise=1 td=$&tpin
-meas tran dfp find v(xc1.xa.o1p) at=$&tfire
-meas tran dfn find v(xc1.xa.o1n) at=$&tfire
-let delay = min(tq - tpin, 1e-9)
-let tdec = max(tdec, delay)
-let diff = min(diff, abs(dfp - dfn))
-
-* tap 7
-let tpin = 6e-9
-let tq = tpin + 1e-9
-let tfire = tpin + 1e-9
-meas tran tpin when v(cka)=$&half rise=1 td=4.5e-9
-meas tran tq when v(qa7)=$&half fall=1 td=$&tpin
-meas tran tfire when v(xc7.xa.ck2)=$&half rise=1 td=$&tpin
-meas tran dfp find v(xc7.xa.o1p) at=$&tfire
-meas tran dfn find v(xc7.xa.o1n) at=$&tfire
-let delay = min(tq - tpin, 1e-9)
-let tdec = max(tdec, delay)
-let diff = min(diff, abs(dfp - dfn))
-let tpin = 8e-9
-let tq = tpin + 1e-9
-let tfire = tpin + 1e-9
-meas tran tpin when v(cka)=$&half rise=1 td=6.5e-9
-meas tran tq when v(qa7)=$&half rise=1 td=$&tpin
-meas tran tfire when v(xc7.xa.ck2)=$&half rise=1 td=$&tpin
-meas tran dfp find v(xc7.xa.o1p) at=$&tfire
-meas tran dfn find v(xc7.xa.o1n) at=$&tfire
-let delay = min(tq - tpin, 1e-9)
-let tdec = max(tdec, delay)
-let diff = min(diff, abs(dfp - dfn))
-let tpin = 10e-9
-let tq = tpin + 1e-9
-let tfire = tpin + 1e-9
-meas tran tpin when v(cka)=$&half rise=1 td=8.5e-9
-meas tran tq when v(qa7)=$&half fall=1 td=$&tpin
-meas tran tfire when v(xc7.xa.ck2)=$&half rise=1 td=$&tpin
-meas tran dfp find v(xc7.xa.o1p) at=$&tfire
-meas tran dfn find v(xc7.xa.o1n) at=$&tfire
-let delay = min(tq - tpin, 1e-9)
-let tdec = max(tdec, delay)
-let diff = min(diff, abs(dfp - dfn))
-let tpin = 12e-9
-let tq = tpin + 1e-9
-let tfire = tpin + 1e-9
-meas tran tpin when v(cka)=$&half rise=1 td=10.5e-9
-meas tran tq when v(qa7)=$&half rise=1 td=$&tpin
-meas tran tfire when v(xc7.xa.ck2)=$&half rise=1 td=$&tpin
-meas tran dfp find v(xc7.xa.o1p) at=$&tfire
-meas tran dfn find v(xc7.xa.o1n) at=$&tfire
-let delay = min(tq - tpin, 1e-9)
-let tdec = max(tdec, delay)
-let diff = min(diff, abs(dfp - dfn))
-
+let q_1 = v(qa1)
+let q_7 = v(qa7)
+let fire_1 = v(xc1.xa.ck2)
+let fire_7 = v(xc7.xa.ck2)
+let split_1 = abs(v(xc1.xa.o1p) - v(xc1.xa.o1n))
+let split_7 = abs(v(xc7.xa.o1p) - v(xc7.xa.o1n))
+foreach tap 1 7
+  foreach edge 5 7 9 11
+    set direction = fall
+    if $edge = 7
+      set direction = rise
+    end
+    if $edge = 11
+      set direction = rise
+    end
+    let tpin = ($edge + 1) * 1e-9
+    let tq = tpin + 1e-9
+    let tfire = tpin + 1e-9
+    let search = ($edge - 0.5) * 1e-9
+    meas tran tpin when v(cka)=$&half rise=1 td=$&search
+    meas tran tq when q_$tap=$&half $direction=1 td=$&tpin
+    meas tran tfire when fire_$tap=$&half rise=1 td=$&tpin
+    meas tran split find split_$tap at=$&tfire
+    let tdec = max(tdec, min(tq - tpin, 1e-9))
+    let diff = min(diff, split)
+  end
+end
 let tdec_ns = tdec * 1e9
 let sa1_diff_mv = diff * 1e3
 print tdec_ns sa1_diff_mv

@@ -53,40 +53,33 @@ Cqb7  qb7 0 5f
 .save v(pmt) v(xdut.vin) i(Vsrc)
 .tran 2p 48n
 
-* last two periods of each level, and the charge after each edge
-.meas tran kpin0 max par('abs(v(pmt)-0.800)') from=3.95n to=5.95n
-.meas tran kbus0 max par('abs(v(xdut.vin)-0.800)') from=3.95n to=5.95n
-.meas tran qa0 integ i(Vsrc) from=5n to=5.5n
-.meas tran qb0 integ i(Vsrc) from=4n to=4.5n
-.meas tran kpin1 max par('abs(v(pmt)-0.780)') from=9.95n to=11.95n
-.meas tran kbus1 max par('abs(v(xdut.vin)-0.780)') from=9.95n to=11.95n
-.meas tran qa1 integ i(Vsrc) from=11n to=11.5n
-.meas tran qb1 integ i(Vsrc) from=10n to=10.5n
-.meas tran kpin2 max par('abs(v(pmt)-0.760)') from=15.95n to=17.95n
-.meas tran kbus2 max par('abs(v(xdut.vin)-0.760)') from=15.95n to=17.95n
-.meas tran qa2 integ i(Vsrc) from=17n to=17.5n
-.meas tran qb2 integ i(Vsrc) from=16n to=16.5n
-.meas tran kpin3 max par('abs(v(pmt)-0.740)') from=21.95n to=23.95n
-.meas tran kbus3 max par('abs(v(xdut.vin)-0.740)') from=21.95n to=23.95n
-.meas tran qa3 integ i(Vsrc) from=23n to=23.5n
-.meas tran qb3 integ i(Vsrc) from=22n to=22.5n
-.meas tran kpin4 max par('abs(v(pmt)-0.720)') from=27.95n to=29.95n
-.meas tran kbus4 max par('abs(v(xdut.vin)-0.720)') from=27.95n to=29.95n
-.meas tran qa4 integ i(Vsrc) from=29n to=29.5n
-.meas tran qb4 integ i(Vsrc) from=28n to=28.5n
-.meas tran kpin5 max par('abs(v(pmt)-0.700)') from=33.95n to=35.95n
-.meas tran kbus5 max par('abs(v(xdut.vin)-0.700)') from=33.95n to=35.95n
-.meas tran qa5 integ i(Vsrc) from=35n to=35.5n
-.meas tran qb5 integ i(Vsrc) from=34n to=34.5n
-.meas tran kpin6 max par('abs(v(pmt)-0.680)') from=39.95n to=41.95n
-.meas tran kbus6 max par('abs(v(xdut.vin)-0.680)') from=39.95n to=41.95n
-.meas tran qa6 integ i(Vsrc) from=41n to=41.5n
-.meas tran qb6 integ i(Vsrc) from=40n to=40.5n
-.meas tran kpin7 max par('abs(v(pmt)-0.660)') from=45.95n to=47.95n
-.meas tran kbus7 max par('abs(v(xdut.vin)-0.660)') from=45.95n to=47.95n
-.meas tran qa7 integ i(Vsrc) from=47n to=47.5n
-.meas tran qb7 integ i(Vsrc) from=46n to=46.5n
-.meas tran kick_mv param='1e3*max(max(max(max(max(max(max(kpin0,kpin1),kpin2),kpin3),kpin4),kpin5),kpin6),kpin7)'
-.meas tran bus_mv param='1e3*max(max(max(max(max(max(max(kbus0,kbus1),kbus2),kbus3),kbus4),kbus5),kbus6),kbus7)'
-.meas tran bus_charge_fc param='1e15*max(max(max(max(max(max(max(max(abs(qa0),abs(qa1)),abs(qa2)),abs(qa3)),abs(qa4)),abs(qa5)),abs(qa6)),abs(qa7)),max(max(max(max(max(max(max(abs(qb0),abs(qb1)),abs(qb2)),abs(qb3)),abs(qb4)),abs(qb5)),abs(qb6)),abs(qb7)))'
+* last two periods of each level, and the charge through the source after each edge
+.control
+run
+let kick = 0
+let bus = 0
+let charge = 0
+foreach level 0 1 2 3 4 5 6 7
+  let dc = 0.8 - 0.02 * $level
+  let pin_off = abs(v(pmt) - dc)
+  let bus_off = abs(v(xdut.vin) - dc)
+  let from = (6 * $level + 3.95) * 1e-9
+  let to = from + 2e-9
+  let edge_b = (6 * $level + 4) * 1e-9
+  let after_b = edge_b + 0.5e-9
+  let edge_a = edge_b + 1e-9
+  let after_a = edge_a + 0.5e-9
+  meas tran kpin max pin_off from=$&from to=$&to
+  meas tran kbus max bus_off from=$&from to=$&to
+  meas tran qa integ i(Vsrc) from=$&edge_a to=$&after_a
+  meas tran qb integ i(Vsrc) from=$&edge_b to=$&after_b
+  let kick = max(kick, kpin)
+  let bus = max(bus, kbus)
+  let charge = max(charge, max(abs(qa), abs(qb)))
+end
+let kick_mv = 1e3 * kick
+let bus_mv = 1e3 * bus
+let bus_charge_fc = 1e15 * charge
+print kick_mv bus_mv bus_charge_fc
+.endc
 .end

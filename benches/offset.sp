@@ -57,9 +57,9 @@ while k < 13
   else
     let hi = mid
   end
-  meas tran tap find v(t4) at=4.8n
   let k = k + 1
 end
+meas tran tap find v(t4) at=4.8n
 let vos_mv = 1e3 * ((lo + hi) / 2 - 0.72)
 let tap_error_mv = 1e3 * (tap - 0.72)
 print vos_mv tap_error_mv
