@@ -7,18 +7,7 @@ tekflash channel bench
 .include cells/tekflash.spice
 .option method=gear reltol=1e-4
 
-* supplies and references
-Vdd   vdd   0     {vdd}
-Vrt   vrts  0     0.800
-Vrb   vrbs  0     0.640
-Rrt   vrts  vrt   10
-Rrb   vrbs  vrb   10
-
-* clocks, 500 MHz, complementary, 50 ohm with 50 ps edges
-Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
-Vckb  ckbs  0     PULSE({vdd} 0 1n 50p 50p 0.95n 2n)
-Rcka  ckas  cka   50
-Rckb  ckbs  ckb   50
+.include benches/channel_fixture.spice
 
 * pulses of 10 to 150 mV, 3 ns at half height, 1 ns edges, a quarter period apart in phase
 Vsrc  src   0     PWL(
@@ -31,32 +20,6 @@ Vsrc  src   0     PWL(
 + 57.5n 0.800  63n 0.800  64n 0.670  66n 0.670
 + 67n 0.800  72.5n 0.800  73.5n 0.650  75.5n 0.650
 + 76.5n 0.800 )
-Rsrc  src   pmt   50
-
-* tester pin parked, PMT selected
-Vtst  tsts  0     0.800
-Rtst  tsts  test  50
-Ven   tens  0     0
-Rten  tens  testen 50
-
-XDUT  pmt test testen vrt vrb cka ckb
-+ qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd 0 tekflash
-
-* sequencer inputs and output wires
-Cqa1  qa1 0 5f
-Cqa2  qa2 0 5f
-Cqa3  qa3 0 5f
-Cqa4  qa4 0 5f
-Cqa5  qa5 0 5f
-Cqa6  qa6 0 5f
-Cqa7  qa7 0 5f
-Cqb1  qb1 0 5f
-Cqb2  qb2 0 5f
-Cqb3  qb3 0 5f
-Cqb4  qb4 0 5f
-Cqb5  qb5 0 5f
-Cqb6  qb6 0 5f
-Cqb7  qb7 0 5f
 
 .save v(src) v(cka) v(ckb) v(vdd) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
 .tran 5p 80n

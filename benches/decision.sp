@@ -23,8 +23,11 @@ Rckb  ckbs  ckb   50
 Vten  testen 0    0
 
 * inputs 5 mV either side of the tap, opposite at every CKA edge
-Vin1  src1  0     PWL(0 0.7850 2n 0.7850 2.1n 0.7750 4n 0.7750 4.1n 0.7850 6n 0.7850 6.1n 0.7750 8n 0.7750 8.1n 0.7850 10n 0.7850 10.1n 0.7750)
-Vin7  src7  0     PWL(0 0.6650 2n 0.6650 2.1n 0.6550 4n 0.6550 4.1n 0.6650 6n 0.6650 6.1n 0.6550 8n 0.6550 8.1n 0.6650 10n 0.6650 10.1n 0.6550)
+.param overdrive=5m
+Vin1  src1  0     PWL(0 {0.78+overdrive} 2n {0.78+overdrive} 2.1n {0.78-overdrive} 4n {0.78-overdrive} 4.1n {0.78+overdrive}
++ 6n {0.78+overdrive} 6.1n {0.78-overdrive} 8n {0.78-overdrive} 8.1n {0.78+overdrive} 10n {0.78+overdrive} 10.1n {0.78-overdrive})
+Vin7  src7  0     PWL(0 {0.66+overdrive} 2n {0.66+overdrive} 2.1n {0.66-overdrive} 4n {0.66-overdrive} 4.1n {0.66+overdrive}
++ 6n {0.66+overdrive} 6.1n {0.66-overdrive} 8n {0.66-overdrive} 8.1n {0.66+overdrive} 10n {0.66+overdrive} 10.1n {0.66-overdrive})
 Rin1  src1  pmt1  50
 Rin7  src7  pmt7  50
 Vts1  tst1  0     0.800

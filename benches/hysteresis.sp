@@ -23,7 +23,11 @@ Ven   testen 0    0
 Vtst  tsts  0     0.800
 Rtst  tsts  test  50
 
-* first copy: previous decision 50 mV above the tap
+* Both slices decide on the 50 mV level first: slice A on the CKA edge at 1 ns,
+* slice B on the CKB edge at 2 ns, whose aperture lies 0.2 to 0.4 ns before the
+* edge, ahead of the return at 1.9 ns. Slice A's second decision is judged.
+
+* first copy: previous decisions 50 mV above the tap
 Vtru  trialu 0    0.720
 Vpru  srcu  trialu PWL(0 0.05 1.9n 0.05 2.0n 0)
 Rsru  srcu  pmtu  50
@@ -31,7 +35,7 @@ XMXU  pmtu test testen vinu vdd 0 tf_inmux
 XWVU  vinu  0     cparasitic c=60f
 XDU   vinu t4 cka ckb qau qbu vdd 0 tf_core
 
-* second copy: previous decision 50 mV below the tap
+* second copy: previous decisions 50 mV below the tap
 Vtrd  triald 0    0.720
 Vprd  srcd  triald PWL(0 -0.05 1.9n -0.05 2.0n 0)
 Rsrd  srcd  pmtd  50
@@ -84,6 +88,25 @@ end
 let trip_above_mv = 1e3 * ((lou + hiu) / 2 - 0.72)
 let trip_below_mv = 1e3 * ((lod + hid) / 2 - 0.72)
 let hyst_mv = abs(trip_above_mv - trip_below_mv)
-print hyst_mv trip_above_mv trip_below_mv
+
+* A slice stuck at one answer leaves both searches at the same end of the
+* bracket, which would read as no hysteresis. It prints the full bracket.
+let undecided = 0
+if lou < 0.6951
+  let undecided = 1
+end
+if hiu > 0.7449
+  let undecided = 1
+end
+if lod < 0.6951
+  let undecided = 1
+end
+if hid > 0.7449
+  let undecided = 1
+end
+if undecided > 0
+  let hyst_mv = 50
+end
+print hyst_mv trip_above_mv trip_below_mv undecided
 .endc
 .end

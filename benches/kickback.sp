@@ -6,18 +6,7 @@ tekflash kickback bench
 .include cells/tf_core.spice
 .include cells/tekflash.spice
 
-* supplies and references
-Vdd   vdd   0     {vdd}
-Vrt   vrts  0     0.800
-Vrb   vrbs  0     0.640
-Rrt   vrts  vrt   10
-Rrb   vrbs  vrb   10
-
-* clocks
-Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
-Vckb  ckbs  0     PULSE({vdd} 0 1n 50p 50p 0.95n 2n)
-Rcka  ckas  cka   50
-Rckb  ckbs  ckb   50
+.include benches/channel_fixture.spice
 
 * PMT held at baseline, then each tap level for three periods
 Vsrc  src   0     PWL(
@@ -25,32 +14,10 @@ Vsrc  src   0     PWL(
 + 12.2n 0.760  18n 0.760  18.2n 0.740  24n 0.740
 + 24.2n 0.720  30n 0.720  30.2n 0.700  36n 0.700
 + 36.2n 0.680  42n 0.680  42.2n 0.660 )
-Rsrc  src   pmt   50
-
-Vtst  tsts  0     0.800
-Rtst  tsts  test  50
-Ven   tens  0     0
-Rten  tens  testen 50
-
-XDUT  pmt test testen vrt vrb cka ckb
-+ qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd 0 tekflash
-
-Cqa1  qa1 0 5f
-Cqa2  qa2 0 5f
-Cqa3  qa3 0 5f
-Cqa4  qa4 0 5f
-Cqa5  qa5 0 5f
-Cqa6  qa6 0 5f
-Cqa7  qa7 0 5f
-Cqb1  qb1 0 5f
-Cqb2  qb2 0 5f
-Cqb3  qb3 0 5f
-Cqb4  qb4 0 5f
-Cqb5  qb5 0 5f
-Cqb6  qb6 0 5f
-Cqb7  qb7 0 5f
 
 .save v(pmt) v(xdut.vin) i(Vsrc)
++ v(xdut.xc2.vpa) v(xdut.xc2.xpre.dpa) v(xdut.xc2.vpb) v(xdut.xc2.xpre.dpb)
++ v(xdut.xc7.vpa) v(xdut.xc7.xpre.dpa) v(xdut.xc7.vpb) v(xdut.xc7.xpre.dpb)
 .tran 2p 48n
 
 * last two periods of each level, and the charge through the source after each edge
@@ -80,6 +47,18 @@ end
 let kick_mv = 1e3 * kick
 let bus_mv = 1e3 * bus
 let bus_charge_fc = 1e15 * charge
-print kick_mv bus_mv bus_charge_fc
+
+* least cascode drain-source voltage on the steered side of cores 2 and 7 at
+* the baseline, through every kick of both slices
+let vds_2a = v(xdut.xc2.vpa) - v(xdut.xc2.xpre.dpa)
+let vds_2b = v(xdut.xc2.vpb) - v(xdut.xc2.xpre.dpb)
+let vds_7a = v(xdut.xc7.vpa) - v(xdut.xc7.xpre.dpa)
+let vds_7b = v(xdut.xc7.vpb) - v(xdut.xc7.xpre.dpb)
+meas tran least_2a min vds_2a from=2n to=6n
+meas tran least_2b min vds_2b from=2n to=6n
+meas tran least_7a min vds_7a from=2n to=6n
+meas tran least_7b min vds_7b from=2n to=6n
+let cascode_min_v = min(min(least_2a, least_2b), min(least_7a, least_7b))
+print kick_mv bus_mv bus_charge_fc cascode_min_v
 .endc
 .end

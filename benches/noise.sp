@@ -1,31 +1,50 @@
 tekflash noise bench
 * ============================================================================
-* noise.sp  input-referred noise estimate of SA1
+* noise.sp  input-referred noise estimate, preamplifier and SA1
 * ============================================================================
+.include cells/tf_slice.spice
 
-* SA1 at its reset operating point, which the always-on tail keeps at the start of integration
+* supplies and bias
 Vdd   vdd   0     {vdd}
-Vck   ck    0     0
-Vcks  cks   0     0
-Vtap  taps  0     0.720
-Rtap  taps  inp   10
-Vin   ins   0     DC 0.720 AC 1
-Rin   ins   inn   50
-XDUT  inp inn cks ck outp outn vdd 0 tf_sa1
-Cop   outp  0     6f
-Con   outn  0     6f
+XBIAS vdd vbn vcas 0 tf_bias
 
-* The pair is integrated up to 1/(2 x 150 ps), the integration window at tt. The
-* sampled kT/C of one input gate is integrated over all frequencies and added for
-* both gates. The figure is an estimate: ngspice has no periodic noise analysis.
+* preamplifier at tap 4 with its SA1 loads, the bus driven from 50 ohm
+Vtap  taps  0     0.720
+Rtap  taps  vref  10
+Vin   ins   0     DC 0.720 AC 1
+Rin   ins   vin   50
+XPRE  vref vin vbn vcas vpa vna vpb vnb vdd 0 tf_pre
+Vcka  cka   0     {vdd}
+Vckb  ckb   0     0
+XA    vpa vna cka qa vdd 0 tf_slice
+XB    vpb vnb ckb qb vdd 0 tf_slice
+.nodeset v(xa.o1p)=0 v(xa.o1n)={vdd} v(xa.o2p)=0 v(xa.o2n)={vdd}
+
+* SA1 alone at the start of its integration: tail on, outputs still at VDD
+Vcm   cms   0     DC 0.900 AC 1
+Vcmp  cmp   0     0.900
+Vck1  ck1   0     {vdd}
+Vout1 out1p 0     {vdd}
+Vout2 out1n 0     {vdd}
+XSA1  cmp cms ck1 out1p out1n vdd 0 tf_sa1
+
+* Both parts are integrated up to 1/(2 x 150 ps), the integration window of SA1
+* at tt. The preamplifier's output noise is divided by its low-frequency gain,
+* and SA1's own input-referred noise by the same gain. The figure is an
+* estimate, because ngspice has no periodic noise analysis.
 .control
-noise v(xdut.x, xdut.y) vin dec 20 100k 3.3g
-noise v(xdut.gn) vin dec 20 100k 100g
-let pair = noise2.inoise_total
-let gate = noise4.onoise_total
-let vn_mv = 1e3 * sqrt(pair^2 + 2 * gate^2)
-let pair_mv = 1e3 * pair
-let ktc_mv = 1e3 * gate
-print vn_mv pair_mv ktc_mv
+op
+ac lin 1 1meg 1meg
+let gain = abs(v(vpa) - v(vna))
+noise v(vpa, vna) vin dec 20 1k 3.3g
+let pre_out = noise2.onoise_total
+noise v(xsa1.x, xsa1.y) vcm dec 20 1k 3.3g
+let sa1_in = noise4.inoise_total
+let gain = ac1.gain
+let pre_out = noise2.pre_out
+let preamp_mv = 1e3 * pre_out / gain
+let sa1_mv = 1e3 * sa1_in
+let vn_mv = 1e3 * sqrt((pre_out / gain)^2 + (sa1_in / gain)^2)
+print vn_mv preamp_mv sa1_mv gain
 .endc
 .end

@@ -40,6 +40,7 @@ MAX_STEP      = "20p"
 OPTIONS       = "method=gear reltol=1e-4"
 
 WINDOW        = 16
+HALF_BIT      = 3           # COUNT bit that first sets as the count reaches WINDOW / 2
 STEP_CLOCKS   = WINDOW + 2
 LEAD_CLOCKS   = 4
 START_CLOCKS  = 4
@@ -85,6 +86,10 @@ def environment():
     run_dir = Path(settings["SIGNOFF_DIR"]).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     settings["SIGNOFF_DIR"] = run_dir
+    try:
+        settings["vdd"] = float(settings["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {settings['SIGNOFF_VDD']!r} is not a number") from None
     return settings
 
 
@@ -101,7 +106,7 @@ def build_image(run_dir):
     return image
 
 
-def run_deck(run_dir, name, text, vectors, stop):
+def run_deck(run_dir, name, text, vectors, stop, halts=False):
     deck = run_dir / f"testmode_{name}.cir"
     table = run_dir / f"testmode_{name}.dat"
     log = run_dir / f"testmode_{name}.log"
@@ -115,7 +120,19 @@ def run_deck(run_dir, name, text, vectors, stop):
     for line in (result.stdout + result.stderr).splitlines():
         if FATAL.search(line):
             raise BenchError(f"{deck.name}: {line.strip()}, see {log}")
+    if halts:
+        stop = halted_at(result.stdout, deck.name)
     return read_table(table, vectors, stop)
+
+
+def halted_at(output, name):
+    found = re.findall(r"^testmode_end_s = (\S+)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{name}: {len(found)} end times printed, expected one")
+    try:
+        return float(found[0]) * 1e9
+    except ValueError:
+        raise BenchError(f"{name}: end time {found[0]!r} unparsed") from None
 
 
 def read_table(path, vectors, stop):
@@ -136,6 +153,11 @@ def read_table(path, vectors, stop):
             raise BenchError(f"{path.name} line {number} unparsed: {line!r}") from None
         if len(values) != len(wanted):
             raise BenchError(f"{path.name} line {number} has {len(values)} fields")
+
+        # linearize runs on to the planned stop after a halt, with rows
+        # that hold no simulation, so the table ends at the last real time.
+        if values[0] > stop * 1e-9 * (1 + 1e-9):
+            break
         rows.append(values)
     if not rows or rows[-1][0] < (stop - GRID) * 1e-9:
         raise BenchError(f"{path.name} ends before {stop} ns")
@@ -147,6 +169,7 @@ class Table:
     def __init__(self, rows, vectors):
         self.rows = rows
         self.column = {vector: index + 1 for index, vector in enumerate(vectors)}
+        self.end = rows[-1][0] * 1e9
 
     def at(self, vector, when):
         index = round(when / GRID)
@@ -189,9 +212,9 @@ def pwl(points):
     return " ".join(f"{when:.4f}n {level}" for when, level in points)
 
 
-def staircase(levels, changes):
-    points = [(0.0, f"{levels[0]:.7f}")]
-    for level, change in zip(levels[1:], changes[1:]):
+def staircase(lead, levels, changes):
+    points = [(0.0, f"{lead:.7f}")]
+    for level, change in zip(levels, changes):
         points.append((change, points[-1][1]))
         points.append((change + LEVEL_EDGE, f"{level:.7f}"))
     return pwl(points)
@@ -235,8 +258,13 @@ xwtap  vref4 vss cparasitic c=20f
 """
 
 
-def control(vectors, stop):
+def control(vectors, stop, halt=None):
     names = " ".join(f"v({vector})" for vector in vectors)
+    run = f"tran {GRID}n {stop}n 0 {MAX_STEP}"
+    report = ""
+    if halt is not None:
+        run = crossing_run(stop, *halt)
+        report = "print testmode_end_s\n"
 
     # A decision within 0.1 mV of the trip point follows the integration
     # error at the default reltol. At 1e-4 the trip point stays within
@@ -249,15 +277,39 @@ def control(vectors, stop):
 .control
 set num_threads=1
 set xtrtol=7
-tran {GRID}n {stop}n 0 {MAX_STEP}
-linearize {names}
+{run}
+option numdgt=9
+{report}linearize {names}
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
 wrdata @TABLE@ {names}
 .endc
 .end
 """
+
+
+def crossing_run(stop, rail, reads):
+    step = reads[1] - reads[0]
+
+    # The run halts once the count reaches half the window. That window is
+    # the one whose read comes first after the halt, and the run resumes
+    # to the read of the next level, or to the planned stop. At the first
+    # halt ngspice prints the last error left from the operating point
+    # (the iteration limit before gmin stepping), which does not concern
+    # the transient.
+    return f"""stop when v(count{HALF_BIT}) > {(1 - RAIL_MARGIN) * rail:.4f}
+tran {GRID}n {stop}n 0 {MAX_STEP}
+let halted = time[length(time) - 1]
+if halted < {stop - GRID:.4f}e-9
+  let crossing = ceil((halted - {reads[0]:.4f}e-9) / {step:.4f}e-9)
+  let until = {reads[0] + 2 * GRID:.4f}e-9 + (crossing + 1) * {step:.4f}e-9
+  delete all
+  if until < {stop - GRID:.4f}e-9
+    stop when time > $&until
+  end
+  resume
+end
+let testmode_end_s = time[length(time) - 1]"""
 
 
 def sequencer(image, sel, rstn, start):
@@ -296,7 +348,7 @@ adac   [{outputs}]
 # Staircase through the sequencer
 # ============================================================================
 
-def count_levels(settings, image, slice_name, stage, levels):
+def count_levels(settings, image, slice_name, stage, levels, lead=None, halts=False):
     slice_ = SLICES[slice_name]
     steps = range(len(levels))
     first = [LEAD_CLOCKS + step * STEP_CLOCKS for step in steps]
@@ -319,15 +371,24 @@ def count_levels(settings, image, slice_name, stage, levels):
         start_points += [(when, 0), (when + LOGIC_EDGE, "{vdd}"),
                          (fall, "{vdd}"), (fall + LOGIC_EDGE, 0)]
 
+    halt = (settings["vdd"], reads) if halts else None
+    lead = levels[0] if lead is None else lead
     vectors = ["vdd", "done"] + [f"count{bit}" for bit in range(10)]
     text = (f"tf_seq test-mode staircase, slice {slice_name}, {stage}\n"
-            + test_path(settings, staircase(levels, changes))
+            + test_path(settings, staircase(lead, levels, changes))
             + sequencer(image, slice_["sel"], rstn, pwl(start_points))
-            + control(vectors, stop))
-    table = run_deck(settings["SIGNOFF_DIR"], f"{stage}_{slice_name}", text, vectors, stop)
+            + control(vectors, stop, halt))
+    table = run_deck(settings["SIGNOFF_DIR"], f"{stage}_{slice_name}", text, vectors,
+                     stop, halts)
+
+    # levels read before a halt
+    measured = [read for read in reads if read + 2 * GRID <= table.end + GRID / 2]
+    if not measured:
+        raise BenchError(f"slice {slice_name} {stage}: run ended at {table.end:.1f} ns, "
+                         f"before the first read")
 
     counts = []
-    for level, check, read in zip(levels, checks, reads):
+    for level, check, read in zip(levels, checks, measured):
         if table.bit("done", check) != 0:
             raise BenchError(f"slice {slice_name} {stage}: DONE high inside the "
                              f"window at {level:.6f} V")
@@ -343,14 +404,18 @@ def count_levels(settings, image, slice_name, stage, levels):
 
 def measure_threshold(settings, image, slice_name):
     coarse = extract.coarse_levels(TAP)
-    coarse_counts = count_levels(settings, image, slice_name, "coarse", coarse)
+    coarse_counts = count_levels(settings, image, slice_name, "coarse", coarse, halts=True)
     report_counts(slice_name, "coarse", coarse, coarse_counts)
 
-    fine = extract.fine_levels(coarse, coarse_counts, WINDOW)
-    fine_counts = count_levels(settings, image, slice_name, "fine", fine)
-    report_counts(slice_name, "fine", fine, fine_counts)
+    # The fine run starts on the last coarse level, below the crossing, and
+    # spends one window above it before the fine staircase.
+    return_level, fine = extract.fine_plan(coarse, coarse_counts, WINDOW)
+    levels = [return_level] + fine
+    counts = count_levels(settings, image, slice_name, "fine", levels,
+                          lead=coarse[len(coarse_counts) - 1])
+    report_counts(slice_name, "fine", levels, counts)
 
-    return extract.threshold(fine, fine_counts, WINDOW)
+    return extract.fine_threshold(return_level, counts[0], fine, counts[1:], WINDOW)
 
 
 def report_counts(slice_name, stage, levels, counts):
@@ -433,6 +498,12 @@ def measure_trip(settings, slice_name):
 # Main
 # ============================================================================
 
+def worst_error_mv(thresholds, trips):
+    if not thresholds or set(thresholds) != set(trips):
+        raise BenchError(f"thresholds of {sorted(thresholds)} against trips of {sorted(trips)}")
+    return max(abs(thresholds[name] - trips[name]) for name in thresholds) * 1e3
+
+
 def main():
     began = time.monotonic()
     try:
@@ -448,7 +519,7 @@ def main():
         print(f"testmode: {error}", file=sys.stderr)
         return 1
 
-    error_mv = max(abs(thresholds[name] - trips[name]) for name in SLICES) * 1e3
+    error_mv = worst_error_mv(thresholds, trips)
     for name in SLICES:
         print(f"threshold_{name}_v = {thresholds[name]:.7f}")
         print(f"trip_{name}_v = {trips[name]:.7f}")

@@ -1,9 +1,19 @@
 * ============================================================================
-* tf_core.spice  both interleaved slices of one threshold
+* tf_core.spice  preamplifier and both interleaved slices of one threshold
 * ============================================================================
 .subckt tf_core VIN VREF CKA CKB QA QB VDD VSS
 
-XA    VIN  VREF CKA  QA   VDD VSS  tf_slice
-XB    VIN  VREF CKB  QB   VDD VSS  tf_slice
+XBIAS VDD  VBN  VCAS VSS                    tf_bias
+XPRE  VREF VIN  VBN  VCAS VPA VNA VPB VNB VDD VSS  tf_pre
+XA    VPA  VNA  CKA  QA   VDD VSS           tf_slice
+XB    VPB  VNB  CKB  QB   VDD VSS           tf_slice
+
+* estimated wire loads
+XW1   VBN  VSS  cparasitic c=1f
+XW2   VCAS VSS  cparasitic c=1f
+XW3   VPA  VSS  cparasitic c=1f
+XW4   VNA  VSS  cparasitic c=1f
+XW5   VPB  VSS  cparasitic c=1f
+XW6   VNB  VSS  cparasitic c=1f
 
 .ends tf_core

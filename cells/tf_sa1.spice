@@ -1,31 +1,27 @@
 * ============================================================================
-* tf_sa1.spice  first StrongArm with sampled input gates
+* tf_sa1.spice  first StrongArm on the preamplifier outputs
 * ============================================================================
-.subckt tf_sa1 INP INN CKS CK OUTP OUTN VDD VSS
-
-* sampling switches, open while CKS is high
-XMSP  GP   CKS  INP  INP  sg13_lv_pmos w=6.0u l=0.13u   $ own n-well on the input: no body effect, 2.4 kohm at 0.64 V, ss_cold
-XMSN  GN   CKS  INN  INN  sg13_lv_pmos w=6.0u l=0.13u   $ matched to XMSP so injection is common mode
+.subckt tf_sa1 INP INN CK OUTP OUTN VDD VSS
 
 * input pair
-XM1   X    GP   S    VSS  sg13_lv_nmos w=4.0u l=0.5u ng=1   $ 4 um2 each for 2.8 mV pair sigma, L >= 0.5 um against dL/dW draws
-XM2   Y    GN   S    VSS  sg13_lv_nmos w=4.0u l=0.5u ng=1
-XM1B  X    GP   S    VSS  sg13_lv_nmos w=4.0u l=0.5u ng=1   $ second finger, own instance for common centroid
-XM2B  Y    GN   S    VSS  sg13_lv_nmos w=4.0u l=0.5u ng=1
+XM1   X    INP  S    VSS  sg13_lv_nmos w=4u l=0.26u   $ 2.1 um2 a side, divided by the preamplifier gain
+XM1B  X    INP  S    VSS  sg13_lv_nmos w=4u l=0.26u   $ second instance for the common-centroid row
+XM2   Y    INN  S    VSS  sg13_lv_nmos w=4u l=0.26u
+XM2B  Y    INN  S    VSS  sg13_lv_nmos w=4u l=0.26u
 
-* tail, on in both phases
-XMT   S    VDD  VSS  VSS  sg13_lv_nmos w=3.0u l=0.13u   $ gate at VDD: conducts in reset too, so the source keeps its evaluation level
+* clocked tail
+XMT   S    CK   VSS  VSS  sg13_lv_nmos w=8u l=0.13u
 
 * cross-coupled latch
-XM3   OUTN OUTP X    VSS  sg13_lv_nmos w=3.0u l=0.13u   $ regeneration at ss_cold, where Vth is near VDD/2
-XM4   OUTP OUTN Y    VSS  sg13_lv_nmos w=3.0u l=0.13u
-XM5   OUTN OUTP VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
-XM6   OUTP OUTN VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
+XM3   OUTN OUTP X    VSS  sg13_lv_nmos w=3u l=0.13u   $ regeneration at ss_cold, where Vth is near VDD/2
+XM4   OUTP OUTN Y    VSS  sg13_lv_nmos w=3u l=0.13u
+XM5   OUTN OUTP VDD  VDD  sg13_lv_pmos w=2u l=0.13u
+XM6   OUTP OUTN VDD  VDD  sg13_lv_pmos w=2u l=0.13u
 
 * precharge while CK is low
-XMP1  OUTN CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
-XMP2  OUTP CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.13u
-XMP3  X    CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.26u   $ carries the reset current: long L for matching, weak so the drains start low
-XMP4  Y    CK   VDD  VDD  sg13_lv_pmos w=2.0u l=0.26u
+XMP1  OUTN CK   VDD  VDD  sg13_lv_pmos w=2u l=0.13u
+XMP2  OUTP CK   VDD  VDD  sg13_lv_pmos w=2u l=0.13u
+XMP3  X    CK   VDD  VDD  sg13_lv_pmos w=4u l=0.13u   $ fast reset of the drains, so no decision survives a period
+XMP4  Y    CK   VDD  VDD  sg13_lv_pmos w=4u l=0.13u
 
 .ends tf_sa1

@@ -8,11 +8,11 @@ XM1   X    INP  S    VSS  sg13_lv_nmos w=2.0u l=0.13u   $ a quarter of SA1's wid
 XM2   Y    INN  S    VSS  sg13_lv_nmos w=2.0u l=0.13u
 
 * clocked tail
-XMT   S    CK   VSS  VSS  sg13_lv_nmos w=2.0u l=0.13u
+XMT   S    CK   VSS  VSS  sg13_lv_nmos w=4.0u l=0.13u
 
 * cross-coupled latch
-XM3   OUTN OUTP X    VSS  sg13_lv_nmos w=1.0u l=0.13u
-XM4   OUTP OUTN Y    VSS  sg13_lv_nmos w=1.0u l=0.13u
+XM3   OUTN OUTP X    VSS  sg13_lv_nmos w=2.0u l=0.13u
+XM4   OUTP OUTN Y    VSS  sg13_lv_nmos w=2.0u l=0.13u
 XM5   OUTN OUTP VDD  VDD  sg13_lv_pmos w=1.0u l=0.13u
 XM6   OUTP OUTN VDD  VDD  sg13_lv_pmos w=1.0u l=0.13u
 

@@ -1,22 +1,21 @@
 * ============================================================================
 * tf_slice.spice  one comparator slice on one clock phase
 * ============================================================================
-.subckt tf_slice VIN VREF CK Q VDD VSS
+.subckt tf_slice VP VN CK Q VDD VSS
 
-XCLK  CK   CKS  CK1  VDD VSS                 tf_clkbuf
-XSA1  VREF VIN  CKS  CK1 O1P O1N VDD VSS     tf_sa1
+XCLK  CK   CK1  VDD VSS                      tf_clkbuf
+XSA1  VP   VN   CK1  O1P O1N VDD VSS         tf_sa1
 XDONE O1P  O1N  CK1  CK2 VDD VSS             tf_done
 XSA2  O1P  O1N  CK2  O2P O2N VDD VSS         tf_sa2
 XLAT  O2N  O2P  Q    QN  VDD VSS             tf_rslatch
 
 * estimated wire loads
-XW1   CKS  VSS  cparasitic c=1f
-XW2   CK1  VSS  cparasitic c=1f
-XW3   O1P  VSS  cparasitic c=1f
-XW4   O1N  VSS  cparasitic c=1f
-XW5   CK2  VSS  cparasitic c=1f
-XW6   O2P  VSS  cparasitic c=1f
-XW7   O2N  VSS  cparasitic c=1f
-XW8   QN   VSS  cparasitic c=1f
+XW1   CK1  VSS  cparasitic c=1f
+XW2   O1P  VSS  cparasitic c=1f
+XW3   O1N  VSS  cparasitic c=1f
+XW4   CK2  VSS  cparasitic c=1f
+XW5   O2P  VSS  cparasitic c=1f
+XW6   O2N  VSS  cparasitic c=1f
+XW7   QN   VSS  cparasitic c=1f
 
 .ends tf_slice

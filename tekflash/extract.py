@@ -38,14 +38,21 @@ def coarse_levels(tap, half_span=25e-3, step=2e-3):
     return [top - index * step for index in range(steps + 1)]
 
 
-def fine_levels(levels, counts, window, span=2e-3, step=0.25e-3):
+def _coarse_crossing(levels, counts, window):
     try:
-        centre = threshold(levels, counts, window)
+        return threshold(levels, counts, window)
     except ExtractionError as error:
         raise ExtractionError(f"coarse sweep: {error}") from None
+
+
+def _centred_levels(centre, span, step):
     steps = _step_count(span, step)
     top = centre + span / 2
     return [top - index * step for index in range(steps + 1)]
+
+
+def fine_levels(levels, counts, window, span=2e-3, step=0.25e-3):
+    return _centred_levels(_coarse_crossing(levels, counts, window), span, step)
 
 
 # ============================================================================
@@ -109,6 +116,94 @@ def threshold(levels, counts, window):
 
     raise ExtractionError(
         f"no crossing in the {sweep}, every count stays below {half:g} of {window}")
+
+
+# ============================================================================
+# Tester's procedure
+# ============================================================================
+
+def coarse_done(counts, window):
+    window = _check_window(window)
+    counts = [_check_count(count, window) for count in counts]
+    for index, count in enumerate(counts):
+        if count >= window / 2:
+            return len(counts) > index + 1
+    return False
+
+
+def _check_descending(levels, stage):
+    for upper, lower in zip(levels, levels[1:]):
+        if not lower < upper:
+            raise ExtractionError(
+                f"{stage} staircase steps from {upper:.6f} V to {lower:.6f} V, "
+                f"not down")
+
+
+def fine_plan(levels, counts, window, lift=5e-3, span=2e-3, step=0.25e-3):
+    window = _check_window(window)
+    levels = [_check_level(level) for level in levels]
+    counts = [_check_count(count, window) for count in counts]
+    _check_descending(levels, "coarse")
+    if not (math.isfinite(lift) and lift > span / 2):
+        raise ExtractionError(
+            f"return lift {lift} V must clear the top of the {span} V fine span")
+    if len(counts) > len(levels):
+        raise ExtractionError(
+            f"{len(counts)} coarse counts for a staircase of {len(levels)} levels")
+
+    # The record must end one level after the first count of half the
+    # window, or at the last level if the crossing is there.
+    reached = [index for index, count in enumerate(counts) if count >= window / 2]
+    if reached:
+        expected = min(reached[0] + 2, len(levels))
+        if len(counts) != expected:
+            raise ExtractionError(
+                f"coarse sweep ran {len(counts)} levels, its crossing at level "
+                f"{reached[0] + 1} ends it after {expected}")
+    elif len(counts) < len(levels):
+        raise ExtractionError(
+            f"coarse sweep stopped after {len(counts)} of {len(levels)} levels "
+            f"with no count reaching half of {window}")
+
+    centre = _coarse_crossing(levels[:len(counts)], counts, window)
+    return centre + lift, _centred_levels(centre, span, step)
+
+
+def fine_threshold(return_level, return_count, levels, counts, window):
+    window = _check_window(window)
+    return_level = _check_level(return_level)
+    return_count = _check_count(return_count, window)
+    levels = [_check_level(level) for level in levels]
+    _check_descending([return_level] + levels, "fine")
+
+    # A slice still answering 1 at the return level would enter the fine
+    # staircase from below, where its hysteresis can hide the crossing.
+    if return_count >= window / 2:
+        raise ExtractionError(
+            f"return window at {return_level:.6f} V counts {return_count} of "
+            f"{window}, so the fine staircase is not entered from above")
+    return threshold(levels, counts, window)
+
+
+def find_threshold(measure, tap, window):
+    """Threshold of one slice by the production staircase.
+
+    measure(level) sets TEST to level in volts, runs one window of the
+    sequencer and returns COUNT. The levels are asked for in the tester's
+    order, so the slice's previous decisions are those of the level before.
+    """
+    window = _check_window(window)
+    coarse = coarse_levels(tap)
+    counts = []
+    for level in coarse:
+        counts.append(measure(level))
+        if coarse_done(counts, window):
+            break
+
+    return_level, fine = fine_plan(coarse, counts, window)
+    return_count = measure(return_level)
+    fine_counts = [measure(level) for level in fine]
+    return fine_threshold(return_level, return_count, fine, fine_counts, window)
 
 
 # ============================================================================

@@ -68,3 +68,19 @@ The offset bisection first moved the wrong bound (a 1 after the trial level mean
 The offset bench lost 7 of 90 runs at ss_cold because the operating point did not converge: CKB started high, so slice B's SA1 was evaluating at time zero and its latch sat at a balanced point. The offset, hysteresis and decision benches now start with both clocks low and the RS latches given a starting state.
 
 The test-mode bench read each bisection trial 1.5 ns after its clock edge. At ss_cold, a trial within a few microvolts of the trip point leaves SA2 firing late and the RS latch unresolved at that time, and the bench stopped on a level that was no logic level. Trials are now read 1.9 ns after the edge, where the sequencer takes Q, and a trial still unresolved there is kept out of the bracket.
+
+## 10. Sampled-gate SA1 withdrawn
+
+The first cut's SA1 sampled VIN and the tap onto its own gates through 6 um PMOS switches. In the sign-off run of that revision the kickback bench gave 27.2 mV at tt, 17.7 mV at ss_cold and 39.7 mV at ff_hot at the PMT pin, and the kickback step bench 30.7, 22.1 and 43.3 mV, against 4 mV. The three retimings of failure 7 cost more decision time than the slice had. The switches and the sampling clock were removed: each core now has a continuous-time cascoded preamplifier (tf_pre, biased by tf_bias) shared by its slices, SA1 is a clocked StrongArm on the preamplifier outputs, and tf_clkbuf drives only SA1's tail and precharge. The bus and the taps carry only gates that never switch. With the new front end the kickback bench gave 1.02 mV at tt and 1.20 mV at ff_hot (`signoff sim signoff/tekflash.toml kickback`, one corner at a time, no mismatch). The sampled-gate cells remain in the history.
+
+## 11. Cascode gate against pair headroom
+
+A cascode gate taken from a plain divider of VDD moves by about 0.2 V between ss_cold and ff_hot. Set high enough to keep the pair out of triode on tap 1 (0.78 V) at ss_cold, it left the cascode 0.07 to 0.09 V across it at ff_hot with the core fully steered at the baseline. Set low enough for ff_hot, it put the pair in triode at ss_cold and the gain there fell to 2.8. A divider of VDD onto a short-channel diode moved VCAS by 0.13 V and still left the pair 0.09 V at ss_cold on tap 1 (gain 3.30), and at ff, 85 C and 1.08 V it gave a tap-1 gain of 1.66 (DC sweeps of the preamplifier with its bias, outside the project). The node that VCAS must hold, the pair's drain, sits a fixed step above the pair's source, which follows the tap less the pair's Vgs and hardly moves with VDD. VCAS is therefore taken from two stacked 1 um by 1 um diodes fed through a 20 kohm rppd, which give 0.99 to 1.06 V over the judged corners. A 48 um cascode gave the pair more room but put 34 fF on each output and held the bandwidth to 0.65 to 0.75 GHz, so each cascode is 12 um.
+
+## 12. Decision time with the clocked SA1
+
+The first clocked SA1 decided in 0.872 ns at ss_cold, -40 C, of which SA2 and the RS latch took 350 ps after the completion gate fired. SA2's tail and latch NMOS were doubled (4 um and 2 um), the RS latch's input PMOS went to 3 um and SA1's tail to 6 um, which gave 0.815 ns. A completion gate with weak PMOS, which fires only once an SA1 output has fallen further, cost 80 to 130 ps and did not change the hysteresis of failure 13.
+
+## 13. Hysteresis from the partner slice's reset
+
+With one output pair shared by both slices the hysteresis bench gave 4.33 mV at tt, 3.30 mV at ss_cold and 6.20 mV at ff_hot. With slice B's clock stopped it gave 0.07 mV at tt. Because the clocks are complementary, slice B resets at the very edge on which slice A samples. B's SA1 goes from its decided state (one output at 0 V) to precharge during A's integration, and the preamplifier outputs carried an 8 mV differential kick whose sign followed B's last decision. Equalizers across SA1's drains and outputs did not help, and stronger drain precharge moved the figure up and down with size (1.1 mV at 4 um, 3.2 mV at 6 um at tt), a cancellation rather than a cure. The preamplifier was therefore split into two halves, one for each slice, on a shared tail: two of the four pair instances a side, one cascode a side and two loads feed each slice's SA1, so a kick on one slice's outputs reaches the other only back through its cascodes, its half of the pair and the common source node. A split at the cascodes, tried first, would have let cascode mismatch share one drain current between the slices, which the design review showed to add 3 to 5 mV of offset. With the split pair the hysteresis bench gives 0.44 mV at ss_cold and 0.08 mV at ff_hot (`signoff sim signoff/tekflash.toml hysteresis`, no mismatch).
