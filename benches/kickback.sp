@@ -16,8 +16,8 @@ Vsrc  src   0     PWL(
 + 36.2n 0.680  42n 0.680  42.2n 0.660 )
 
 .save v(pmt) v(xdut.vin) i(Vsrc)
-+ v(xdut.xc2.vpa) v(xdut.xc2.xpre.dpa) v(xdut.xc2.vpb) v(xdut.xc2.xpre.dpb)
-+ v(xdut.xc7.vpa) v(xdut.xc7.xpre.dpa) v(xdut.xc7.vpb) v(xdut.xc7.xpre.dpb)
++ v(xdut.xc2.vpa) v(xdut.xc2.xpre_dpa) v(xdut.xc2.vpb) v(xdut.xc2.xpre_dpb)
++ v(xdut.xc7.vpa) v(xdut.xc7.xpre_dpa) v(xdut.xc7.vpb) v(xdut.xc7.xpre_dpb)
 .tran 2p 48n
 
 * last two periods of each level, and the charge through the source after each edge
@@ -49,11 +49,12 @@ let bus_mv = 1e3 * bus
 let bus_charge_fc = 1e15 * charge
 
 * least cascode drain-source voltage on the steered side of cores 2 and 7 at
-* the baseline, through every kick of both slices
-let vds_2a = v(xdut.xc2.vpa) - v(xdut.xc2.xpre.dpa)
-let vds_2b = v(xdut.xc2.vpb) - v(xdut.xc2.xpre.dpb)
-let vds_7a = v(xdut.xc7.vpa) - v(xdut.xc7.xpre.dpa)
-let vds_7b = v(xdut.xc7.vpb) - v(xdut.xc7.xpre.dpb)
+* the baseline, through every kick of both slices; the cores are extracted, so
+* their inner nets carry the flat names of the extracted netlist
+let vds_2a = v(xdut.xc2.vpa) - v(xdut.xc2.xpre_dpa)
+let vds_2b = v(xdut.xc2.vpb) - v(xdut.xc2.xpre_dpb)
+let vds_7a = v(xdut.xc7.vpa) - v(xdut.xc7.xpre_dpa)
+let vds_7b = v(xdut.xc7.vpb) - v(xdut.xc7.xpre_dpb)
 meas tran least_2a min vds_2a from=2n to=6n
 meas tran least_2b min vds_2b from=2n to=6n
 meas tran least_7a min vds_7a from=2n to=6n

@@ -80,9 +80,10 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(settings[name]).is_file():
             raise BenchError(f"{name} {settings[name]} is not a file")
-    for cell in ("tf_slice", "tf_core"):
-        if not (ROOT / "cells" / f"{cell}.spice").is_file():
-            raise BenchError(f"cells/{cell}.spice is missing")
+    netlist = Path(settings["SIGNOFF_NETLIST"]).read_text().lower()
+    for cell in ("tf_inmux", "tf_ladder", "tf_core"):
+        if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.MULTILINE):
+            raise BenchError(f"SIGNOFF_NETLIST defines no {cell}")
     run_dir = Path(settings["SIGNOFF_DIR"]).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     settings["SIGNOFF_DIR"] = run_dir
@@ -226,8 +227,6 @@ def test_path(settings, test_source):
     return f"""
 .include "{Path(settings['SIGNOFF_HEADER']).resolve()}"
 .include "{Path(settings['SIGNOFF_NETLIST']).resolve()}"
-.include "{ROOT / 'cells' / 'tf_slice.spice'}"
-.include "{ROOT / 'cells' / 'tf_core.spice'}"
 
 * supplies
 vvdd   vdd 0 {{vdd}}

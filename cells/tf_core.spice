@@ -8,12 +8,4 @@ XPRE  VREF VIN  VBN  VCAS VPA VNA VPB VNB VDD VSS  tf_pre
 XA    VPA  VNA  CKA  QA   VDD VSS           tf_slice
 XB    VPB  VNB  CKB  QB   VDD VSS           tf_slice
 
-* estimated wire loads
-XW1   VBN  VSS  cparasitic c=1f
-XW2   VCAS VSS  cparasitic c=1f
-XW3   VPA  VSS  cparasitic c=1f
-XW4   VNA  VSS  cparasitic c=1f
-XW5   VPB  VSS  cparasitic c=1f
-XW6   VNB  VSS  cparasitic c=1f
-
 .ends tf_core

@@ -9,13 +9,4 @@ XDONE O1P  O1N  CK1  CK2 VDD VSS             tf_done
 XSA2  O1P  O1N  CK2  O2P O2N VDD VSS         tf_sa2
 XLAT  O2N  O2P  Q    QN  VDD VSS             tf_rslatch
 
-* estimated wire loads
-XW1   CK1  VSS  cparasitic c=1f
-XW2   O1P  VSS  cparasitic c=1f
-XW3   O1N  VSS  cparasitic c=1f
-XW4   CK2  VSS  cparasitic c=1f
-XW5   O2P  VSS  cparasitic c=1f
-XW6   O2N  VSS  cparasitic c=1f
-XW7   QN   VSS  cparasitic c=1f
-
 .ends tf_slice

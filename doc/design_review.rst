@@ -5,7 +5,7 @@ tekflash design review
 1. Findings on the plan
 =======================
 
-The plan was read by reviewers with no part in it, who worked concrete cases through it and reported only faults they could show. The table below holds each finding, its failing case, its severity, the fix taken into the design, and the run that covers it. The status column says whether that run has been made on the current schematic.
+The plan was read by reviewers with no part in it, who worked concrete cases through it and reported only faults they could show. The table below holds each finding of the first reading, its failing case, its severity, the fix taken into the design, and the run that covers it. The status says whether that run has been made on the current design. Figures named "sign-off run" come from `signoff run signoff/tekflash.toml` on this revision, with tf_core extracted. The first-reading fixes that belonged to the sampled-gate SA1 were withdrawn with it (finding R8).
 
 .. list-table::
    :header-rows: 1
@@ -19,43 +19,43 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
    * - R1
      - Unisolated input pairs put 130 fC a phase on the bus each period, which gives 19 to 33 mV at the PMT pin.
      - serious
-     - SA1 samples both inputs onto its own gates through matched PMOS switches, and its tail conducts in both phases so the source holds its level.
-     - Kickback bench at every corner (pin peak, bus peak, charge per edge). Run in the sign-off run: 27.2 mV at tt and 39.7 mV at ff_hot, row open. The isolation keeps the channel charge off the bus, but the switches' own bursts reach the pin.
+     - First revision: sampling switches on SA1's gates. Withdrawn, see R8, for a continuous-time preamplifier in each core.
+     - Kickback bench at every corner. Covered by R8.
    * - R2
      - SA2 fired 100 ps after SA1's clock and decided before SA1 had resolved, so SA2's offset set the slice's.
      - serious
      - tf_done fires SA2 once an SA1 output falls, in one AOI stage.
-     - Decision bench prints SA1's output difference when SA2 fires. Run in the sign-off run: at least 639 mV at ss_cold, -40 C, and 445 mV at 85 C. The offset run with mismatch on SA2 alone is not built yet.
+     - Decision bench prints SA1's output difference when SA2 fires: at least 820 mV at -40 C and 667 mV at 85 C on the schematic core (`signoff sim signoff/tekflash.toml decision --corner ss_cold`), and at least 936 and 803 mV on the extracted core, whose decision row is open. Offset run with mismatch on SA2 alone, outside CI: 0.013 mV at ss_cold and 0.029 mV at ff_hot over 12 samples, schematic (crossings record, section 7).
    * - R3
      - Short input devices add 2.2 mV of dL and dW mismatch to the pair.
      - serious
-     - Input pair L is 0.5 um, in two separate 4 um instances a side.
-     - Offset bench, 30 samples at each corner. Run in the sign-off run: 3.32 mV at tt, 3.21 mV at ss_cold, 3.73 mV at ff_hot. The doubled-L run is not made yet.
+     - The preamplifier pair has L = 0.5 um, two separate 6 um instances a side for each slice.
+     - Offset bench, 30 samples at each corner: 3.13 mV at tt, 3.03 mV at ss_cold, 3.48 mV at ff_hot in the sign-off run, core extracted, met (the 3 mV stretch row is missed). Doubled-L run, outside CI: with mismatch on the preamplifier pair only, 2.81 mV at L = 0.5 um and 1.96 mV at L = 1.0 um at tt over 12 samples, a ratio of 1.43 against 1.41 for the area term alone, so the length and width term is small (crossings record, section 7).
    * - R4
      - The model counted hysteresis twice and held one offset per phase.
      - serious
      - One trip-point definition (after an opposite decision, descending); offset taken at each tap.
-     - Offset, hysteresis and test-mode benches use that definition. The model and its unit test are not built yet.
+     - Offset, hysteresis and test-mode benches use that definition. The model and its unit test are not built yet (listed).
    * - R5
      - A 50 ohm reference source moves the end taps by 12 mV.
      - serious
      - Benches drive VRT and VRB through 10 ohm, and the ladder is 2.9 kohm.
-     - Ladder .op inside the model bench (not built yet). The offset bench prints the tap error beside the offset, with the slices' injection included: -0.37 mV at tt (`signoff sim signoff/tekflash.toml offset --corner tt --samples 0`).
+     - The offset bench prints the tap error beside the offset: -0.11 mV at tt in the sign-off run. The ladder .op inside the model bench is not built yet (listed).
    * - R6
      - A fine test-mode sweep of 40 steps would take 40 minutes of one ngspice run.
      - serious
      - Coarse steps of 2 mV, then 0.25 mV steps over 2 mV.
-     - CPU time of each bench at ss_cold, recorded in the README with the wall time of the whole sign-off run on 8 cores. The run on 2 cores is not made yet.
+     - CPU time of each bench at ss_cold, in the README with the wall time of the whole sign-off run on 8 cores. The run on 2 cores is not made yet (listed).
    * - R7
      - Two planted faults would pass or crash.
      - serious
-     - The hysteresis fault removes an output precharge; the decision fault makes the tail four times narrower; the decision bench prints the half period when Q never switches.
-     - The decision bench's half-period rule is built and seen to act at ss_cold. The faults themselves are not planted yet.
+     - The hysteresis fault removes an output precharge, the decision fault makes the tail four times narrower, and the decision bench prints the half period when Q never switches.
+     - Both are [[fault]] entries of signoff/tekflash.toml, each tried once on a copy: on a copy with the schematic core, the missing precharge gave 50 mV (the slice stuck) at tt and ss_cold and is caught, while the narrow tail gave 0.896 ns at ss_cold, -40 C, and is not caught, because the clocked tail is off the critical path. On the extracted core both rows already fail at ss_cold, so the fault check cannot use them, and both faults stand in signoff/pending.
 
 2. Cases from the second review
 ===============================
 
-A second reading of the plan raised four cases. Each was checked as far as the built design allows.
+A second reading of the plan raised four cases. The table below gives each with its finding and status.
 
 .. list-table::
    :header-rows: 1
@@ -67,17 +67,117 @@ A second reading of the plan raised four cases. Each was checked as far as the b
      - Status
    * - C1
      - Offset, decision, hysteresis and test-mode rows must be judged on the extracted core, not on the schematic with estimated loads.
-     - Holds. Sign-off judges these rows on the schematic while the core is not drawn.
-     - Not built yet. The rows carry their schematic items in the pending list until the drawn core is extracted and simulated in the same run.
+     - Holds.
+     - Built. tf_core is listed with its layout key, so every bench that holds it simulates the extracted netlist. In the sign-off run the offset rows are met there, and the decision, hysteresis and test-mode rows are open at ss_cold (listed, design failure notes, section 14).
    * - C2
      - A 150 mV change between two samples of one phase dumps the sampled gate charge on the bus, which a bench at fixed levels never sees.
-     - Holds. The kickback step bench compares the clocked pin with a copy whose switches all track: 30.7 mV at tt, 22.1 mV at ss_cold, 43.3 mV at ff_hot in the sign-off run.
-     - Still open and listed, with the project's own row kickback_step.
+     - Held for the sampled-gate SA1 (30.7 mV at tt, 22.1 mV at ss_cold, 43.3 mV at ff_hot).
+     - The kickback step bench stays, with the project's row kickback_step: 0.69 mV at tt, 0.55 mV at ss_cold, 0.79 mV at ff_hot in the sign-off run, core extracted, met.
    * - C3
      - A coarse sweep of 20 mV misses slices whose offset exceeds 10 mV.
      - Holds for the plan.
-     - Fixed: the tester's coarse sweep runs from 25 mV above to 25 mV below the ideal tap, and the extractor's tests include slices at plus and minus 18 mV.
+     - Fixed: the coarse sweep starts 25 mV above the ideal tap, and the extractor's tests include slices at plus and minus 18 mV.
    * - C4
      - With A and B naming phases, the finger pattern A B B A over B A A B puts no input pair in common centroid.
      - Holds.
-     - Not built yet. The layout is to place the fingers as A-INP A-INN A-INN A-INP over B-INN B-INP B-INP B-INN, so that each slice's two inputs share a centroid.
+     - Fixed in the drawn core: the SA1 pairs are drawn A-INP A-INN A-INN A-INP over B-INN B-INP B-INP B-INN with dummies, and the preamplifier's halves INP INN INN INP over INN INP INP INN with dummies.
+
+3. Revision 2, the preamplifier front end
+=========================================
+
+The second revision replaced the sampled-gate SA1 with a cascoded continuous-time preamplifier in each core. Its review reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and status
+   * - R8
+     - The sampled-gate SA1 gave 17.7 to 39.7 mV of kickback at the PMT pin (30.7 to 43.3 mV with a 150 mV step), against 4 mV.
+     - serious
+     - A cascoded NMOS preamplifier in each core with its own bias, SA1 a clocked StrongArm on its outputs, the sampling switches removed.
+     - Kickback and kickback step benches at every corner: kickback 0.63 mV at tt, 0.54 mV at ss_cold and 0.79 mV at ff_hot on the extracted core (`signoff sim signoff/tekflash.toml kickback`, one corner at a time), with at most 1.1 fC through the source per edge; kickback step 0.69, 0.55 and 0.79 mV in the sign-off run; both met.
+   * - R9
+     - Cascodes gated from VDD leave under 0.08 V across them in steered cores at ff_hot.
+     - serious
+     - tf_bias sets VCAS from two stacked diodes, 0.99 to 1.06 V over the judged corners.
+     - Preamp bench, cascode drain-source voltage with the core fully steered at the baseline: 0.219 V at tt, 0.269 V at ss_cold, 0.181 V at ff_hot (preamp bench, schematic).
+   * - R10
+     - A fine sweep entered from below reads 16 at every level when the slice's hysteresis exceeds its distance to the last coarse level.
+     - serious
+     - The coarse sweep stops one level after its crossing, one window 5 mV above the crossing follows, then the fine staircase descends.
+     - Testmode bench at every corner (0.41 mV at tt and 0.66 mV at ff_hot on the extracted core in the sign-off run; no figure at ss_cold, where the extracted slice's 8.5 mV hysteresis exceeds the 5 mV return window and the procedure rejects the sweep (listed)). Unit tests of the staircase with a synthetic slice whose 3 mV hysteresis exceeds its 2.1 mV distance to the last coarse level: crossing found (`python3 -m pytest -q tests`).
+   * - R11
+     - The aperture spread over levels and corners reaches about 140 ps, 21 mV on a 150 mV pulse.
+     - serious
+     - The aperture counts the clock path and the preamplifier. One aperture delay in the middle of the range judges every corner.
+     - Aperture bench, a 150 mV/ns edge through mux and preamplifier across taps 1 and 7 at each corner: -235 to -322 ps, every value within 45 ps of -280 ps. Channel rows at every corner with an aperture of -280 ps: worst 1 LSB, no bubble and 73 instants at every corner in the sign-off run, core extracted.
+   * - R12
+     - At ss_cold both SA1 outputs pass the completion gate's threshold on their common-mode fall near a zero input.
+     - minor
+     - The plan's claim was dropped. SA2 is then fired on what SA1 has built.
+     - Decision bench at ss_cold at zero input (`--at overdrive=0`), outside CI: Q never switches within the half period, so 1 ns is printed, and SA1's outputs differ by at least 559 mV at -40 C and 110 mV at 85 C when SA2 fires. At 5 mV: at least 820 mV at -40 C and 667 mV at 85 C on the schematic core (`signoff sim signoff/tekflash.toml decision --corner ss_cold`), and at least 936 and 803 mV on the extracted core, whose decision row is open.
+   * - R13
+     - An SA1 pair at 1 um2 gives 5.5 mV and misses the offset budget.
+     - minor
+     - SA1's pair is 2.1 um2 a side at L = 0.26 um.
+     - Offset bench, 30 samples at each corner: 3.13 mV at tt, 3.03 mV at ss_cold, 3.48 mV at ff_hot in the sign-off run, core extracted, met (the 3 mV stretch row is missed).
+   * - R14
+     - 26 coarse and 9 fine windows are 560 periods a slice.
+     - minor
+     - The coarse sweep stops one level after its crossing.
+     - Testmode bench at ss_cold: 352 s of wall time at ss_cold with four ngspice runs in parallel, 593 s of CPU at tt (sign-off run); the coarse sweep stopped after 15 of 26 levels, 462 periods a slice in a run on the earlier front end.
+
+4. Revision 3, one output pair per slice
+========================================
+
+With one output pair shared by the slices, slice B resets on the edge on which slice A samples, and its reset kick followed its last decision: 4.3 mV of hysteresis at tt, 3.3 mV at ss_cold and 6.2 mV at ff_hot (design failure notes, section 13). The third revision gives each slice its own half of the preamplifier. One reviewer with no part in the change read the specification and the revised plan and reported the findings below. Finding R15 was taken into the design before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and status
+   * - R15
+     - Split at the cascodes, two cascodes share one drain current by their own Vth and beta, which adds 3.4 to 4.7 mV of offset to each slice, with opposite signs.
+     - serious
+     - The split is made at the pair: two of the four pair instances a side, one cascode a side and two loads feed each slice, on a shared tail.
+     - Offset bench with mismatch on the four cascodes only, 8 samples at tt, outside CI: 0.105 mV sigma. Offset rows: 3.13 mV at tt, 3.03 mV at ss_cold, 3.48 mV at ff_hot in the sign-off run, core extracted, met (the 3 mV stretch row is missed).
+   * - R16
+     - VCAS followed VDD about five times more steeply than the node it must hold, leaving the pair 0.09 V at ss_cold on tap 1 (gain 3.33).
+     - serious
+     - VCAS from two stacked diodes, which hardly follow VDD.
+     - Preamp bench at every corner, with the pair's drain-source voltage: gain 3.57 to 3.97, pair drain-source voltage at least 0.122 V and steered cascode at least 0.181 V at the judged corners (schematic). The crossing at ff, 85 C and 1.08 V: a gain of 1.78 on tap 1, the pair 98 mV into triode (crossings record), listed in signoff/pending.
+   * - R17
+     - A 6 kohm output node carries about twice the common-mode kick, which can take a steered cascode out of saturation at ff_hot.
+     - serious
+     - None beyond R16. The kick through the preamplifier was measured, and the kickback bench prints the least cascode drain-source voltage during the kicks.
+     - Kickback bench: the pin peak stays within the row (1.87 mV at ff_hot on the schematic core, 0.79 mV extracted), while the steered cascode's drain-source voltage falls to 0.011 V on the schematic core and 0.023 V on the extracted one for about 100 ps after each edge at ff_hot (0.067 V at tt, extracted). The finding holds as a loss of margin, with no row failing.
+   * - R18
+     - Each pair's bandwidth at ss_cold conflicts with the load-offset line at 6 kohm.
+     - minor
+     - Loads of 1 um width. A pair tracks the bus while its own slice is in reset, which is the state the bandwidth is taken in.
+     - Preamp bench: 1.11 GHz at tt, 1.02 GHz at ss_cold, 1.22 GHz at ff_hot for a tracking pair; 0.60 to 0.69 GHz behind a decided SA1.
+   * - R19
+     - The noise estimate predates the split.
+     - minor
+     - The noise bench runs on the split preamplifier.
+     - Noise bench (an estimate from .noise): 0.25 mV at tt, 0.24 mV at ss_cold, 0.28 mV at ff_hot in the sign-off run, met.
+   * - R20
+     - The trial's decision time, 0.835 ns at -40 C, misses the 0.80 ns aimed at before layout.
+     - minor
+     - SA2's tail and latch, the RS latch's pull-ups and output stages, the clock buffer and SA1's tail were resized.
+     - Decision bench: 0.820 ns at -40 C and 0.785 ns at 85 C on the schematic core, 20 ps short of the 0.80 ns aim; the extracted row is open (listed).
+   * - R21
+     - Four single loads in one row cannot be centred, and the cascode order was unstated.
+     - minor
+     - Each load is two series segments, placed in a common-centroid pattern with a dummy at each end.
+     - Drawn core: the loads are placed D PA NA PB NB NB PB NA PA D, each load two series segments, so each slice's pair of loads shares one centroid. No pytest of the centroids is written..

@@ -1,0 +1,110 @@
+tekflash drawn core hysteresis bench
+* ============================================================================
+* core_hysteresis.sp  trip points of the drawn core alone
+* ============================================================================
+.include cells/tf_slice.spice
+.include cells/tf_core.spice
+
+* supplies and tap 4
+* The ladder is its Thevenin equivalent at tap 4 (four 360 ohm segments on
+* either side) with its tap capacitor, so that the deck holds tf_core alone.
+Vdd   vdd   0     {vdd}
+Vtap  taps  0     0.720
+Rtap  taps  t4    720
+XCT   t4    0     cap_cmim w=18.5u l=18.5u
+XWT   t4 0 cparasitic c=20f
+
+* clocks, both low until the first CKA edge
+Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
+Vckb  ckbs  0     PULSE(0 {vdd} 2n 50p 50p 0.95n 2n)
+Rcka  ckas  cka   50
+Rckb  ckbs  ckb   50
+
+* Both slices decide on the 50 mV level first: slice A on the CKA edge at 1 ns,
+* slice B on the CKB edge at 2 ns, whose aperture lies 0.2 to 0.4 ns before the
+* edge, ahead of the return at 1.9 ns. Slice A's second decision is judged.
+
+* first copy: previous decisions 50 mV above the tap
+* Each mux is its on-resistance at the baseline.
+Vtru  trialu 0    0.720
+Vpru  srcu  trialu PWL(0 0.05 1.9n 0.05 2.0n 0)
+Rsru  srcu  pmtu  50
+Rmxu  pmtu  vinu  200
+XWVU  vinu  0     cparasitic c=60f
+XDU   vinu t4 cka ckb qau qbu vdd 0 tf_core
+
+* second copy: previous decisions 50 mV below the tap
+Vtrd  triald 0    0.720
+Vprd  srcd  triald PWL(0 -0.05 1.9n -0.05 2.0n 0)
+Rsrd  srcd  pmtd  50
+Rmxd  pmtd  vind  200
+XWVD  vind  0     cparasitic c=60f
+XDD   vind t4 cka ckb qad qbd vdd 0 tf_core
+
+Cqau  qau 0 5f
+Cqbu  qbu 0 5f
+Cqad  qad 0 5f
+Cqbd  qbd 0 5f
+
+
+* both phases start in reset, latches start at 0
+.nodeset v(xdu.xa.xlat.l)=0 v(xdu.xa.xlat.ln)={vdd}
++ v(xdu.xb.xlat.l)=0 v(xdu.xb.xlat.ln)={vdd}
++ v(xdd.xa.xlat.l)=0 v(xdd.xa.xlat.ln)={vdd}
++ v(xdd.xb.xlat.l)=0 v(xdd.xb.xlat.ln)={vdd}
+.save v(qau) v(qad) v(vdd)
+.tran 5p 4.9n
+
+* both trip points bisected side by side
+.control
+let lou = 0.695
+let hiu = 0.745
+let lod = 0.695
+let hid = 0.745
+let k = 0
+while k < 16
+  let midu = (lou + hiu) / 2
+  let midd = (lod + hid) / 2
+  alter vtru dc = $&midu
+  alter vtrd dc = $&midd
+  run
+  meas tran qu find v(qau) at=4.8n
+  meas tran qd find v(qad) at=4.8n
+  meas tran vdd_now find v(vdd) at=4.8n
+  if qu > vdd_now / 2
+    let lou = midu
+  else
+    let hiu = midu
+  end
+  if qd > vdd_now / 2
+    let lod = midd
+  else
+    let hid = midd
+  end
+  let k = k + 1
+end
+let trip_above_mv = 1e3 * ((lou + hiu) / 2 - 0.72)
+let trip_below_mv = 1e3 * ((lod + hid) / 2 - 0.72)
+let hyst_mv = abs(trip_above_mv - trip_below_mv)
+
+* A slice stuck at one answer leaves both searches at the same end of the
+* bracket, which would read as no hysteresis. It prints the full bracket.
+let undecided = 0
+if lou < 0.6951
+  let undecided = 1
+end
+if hiu > 0.7449
+  let undecided = 1
+end
+if lod < 0.6951
+  let undecided = 1
+end
+if hid > 0.7449
+  let undecided = 1
+end
+if undecided > 0
+  let hyst_mv = 50
+end
+print hyst_mv trip_above_mv trip_below_mv undecided
+.endc
+.end

@@ -84,3 +84,16 @@ The first clocked SA1 decided in 0.872 ns at ss_cold, -40 C, of which SA2 and th
 ## 13. Hysteresis from the partner slice's reset
 
 With one output pair shared by both slices the hysteresis bench gave 4.33 mV at tt, 3.30 mV at ss_cold and 6.20 mV at ff_hot. With slice B's clock stopped it gave 0.07 mV at tt. Because the clocks are complementary, slice B resets at the very edge on which slice A samples. B's SA1 goes from its decided state (one output at 0 V) to precharge during A's integration, and the preamplifier outputs carried an 8 mV differential kick whose sign followed B's last decision. Equalizers across SA1's drains and outputs did not help, and stronger drain precharge moved the figure up and down with size (1.1 mV at 4 um, 3.2 mV at 6 um at tt), a cancellation rather than a cure. The preamplifier was therefore split into two halves, one for each slice, on a shared tail: two of the four pair instances a side, one cascode a side and two loads feed each slice's SA1, so a kick on one slice's outputs reaches the other only back through its cascodes, its half of the pair and the common source node. A split at the cascodes, tried first, would have let cascode mismatch share one drain current between the slices, which the design review showed to add 3 to 5 mV of offset. With the split pair the hysteresis bench gives 0.44 mV at ss_cold and 0.08 mV at ff_hot (`signoff sim signoff/tekflash.toml hysteresis`, no mismatch).
+
+## 14. Systematic offset and slow slices in the drawn core
+
+The first drawing of tf_core passed DRC and LVS, but its extracted netlist carried 15 to 24 fF of wiring on each of SA1's and SA2's internal nodes, against the 1 fF estimated for the schematic, and differential pairs whose two nets differed by up to 1.7 fF. The offset bench on the extracted core gave -9.4 mV at tt (`signoff sim signoff/tekflash.toml offset --corner tt --samples 0`, tf_core extracted), and the decision bench at ss_cold printed its 1 ns half-period figure, because SA1 decided the wrong way at 5 mV and SA2 fired about 340 ps later than on the schematic. Removing groups of coupling capacitors from the extracted netlist put the largest shares on the couplings between SA1's own nodes, onto the preamplifier outputs and from the clocks. The attempts below were measured the same way, at tt unless named.
+
+| Attempt | Change | Offset, extracted |
+|---|---|---|
+| 1 | first drawing | -9.43 mV |
+| 2 | clock spines 5 um and four free tracks from every comparator node (was 3 um and two) | -4.45 mV |
+| 3 | attempt 2 with extra Metal3 track on the lighter net of each pair, so that both nets of VPA/VNA, VPB/VNB, X1/Y1, O1P/O1N and O2P/O2N carry the same extracted capacitance | 0.03 mV at tt, -4.83 mV at ss_cold |
+| 4 | attempt 3 with SA1's tail node wired between its drains (and, separately, between its drains and outputs) | -1.8 to -3.6 mV at tt, -7.5 to -8.5 mV at ss_cold |
+
+Balancing the preamplifier outputs alone moved the offset by 2.5 mV, because SA1's clocked kick on them is common mode only when both load it equally. Attempt 3 is drawn. The remaining offset at ss_cold follows the tail node's unequal coupling to SA1's drains (3.3 against 1.9 fF) and outputs (1.8 against 0.5 fF): removing those couplings alone moved it by 2.6 mV. The channel-and-spine wiring of the script cannot hold those couplings equal, and it leaves every comparator node an order of magnitude above its estimated load. The fix is a compact drawing of each slice with SA1 and SA2 as symmetric blocks and local wiring, which is not done yet, so the rows judged on the extracted core that these loads break stay listed with their figures.
