@@ -8,7 +8,10 @@ BENCHES := channel offset decision hysteresis kickback kickstep power noise prea
 CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
 
-.PHONY: typ corners mc sequencer test cosim layout layout-picture
+CORNER  ?= tt
+PULSES  ?= 100000
+
+.PHONY: typ corners mc testmode model model-parameters datasheet sequencer test cosim layout layout-picture
 
 # ----------------------------------------------------------------------------
 # Design runs
@@ -30,6 +33,36 @@ mc: layout
 
 sequencer:
 	signoff sim $(CONFIG) sequencer --corner tt --out build/signoff/sequencer
+
+# all fourteen slices through the test mode, the model's thresholds beside
+testmode: layout
+	signoff sim $(CONFIG) testmode_sweep --corner $(CORNER) --samples 0 --out build/testmode
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+PARAMETERS := $(foreach corner,$(CORNERS),tekflash/parameters/$(corner).json)
+
+# pulse record of the channel bench's shapes through each corner's parameters
+model: $(PARAMETERS)
+	$(PYTHON) -m tekflash.model $(PARAMETERS) --pulses $(PULSES) --seed 1
+
+# Copies the parameters that the model bench of the last sign-off run wrote.
+model-parameters:
+	for corner in $(CORNERS); do \
+	  cp build/signoff/tekflash/spec/model/$$corner/model_parameters.json \
+	     tekflash/parameters/$$corner.json || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+datasheet: layout-picture
+	signoff sim $(CONFIG) decision --corner ss_cold --samples 0 \
+	  --at overdrive=1m,2m,5m,10m,20m --out build/datasheet/decision
+	$(PYTHON) doc/plots.py build/signoff/tekflash build/datasheet/decision doc
 
 include benches/cosim.mk
 

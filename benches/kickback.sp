@@ -23,6 +23,9 @@ Vsrc  src   0     PWL(
 * last two periods of each level, and the charge through the source after each edge
 .control
 run
+set wr_singlescale
+set wr_vecnames
+wrdata kickback.txt v(pmt) v(xdut.vin)
 let kick = 0
 let bus = 0
 let charge = 0

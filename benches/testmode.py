@@ -3,9 +3,8 @@
 # testmode.py  test-mode thresholds against transistor trip points
 # ============================================================================
 
+import argparse
 import concurrent.futures
-import os
-import re
 import resource
 import subprocess
 import sys
@@ -14,30 +13,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from tekflash import extract  # noqa: E402
+from tekflash import extract, model  # noqa: E402
+from testpath import (GRID, LEVEL_DELAY, LEVEL_EDGE, MAX_STEP, PERIOD, RAIL_MARGIN,  # noqa: E402
+                      BenchError, Trip, control, edge, environment, halted_at,
+                      measure_trip, pwl, read_table, run_deck, test_path)
 
 # ============================================================================
 # Bench settings
 # ============================================================================
 
-TAP           = 0.72        # VREF4, volts
-TAP_BIT       = 3
-PMT_LEVEL     = 0.80
-VRT_LEVEL     = 0.800
-VRB_LEVEL     = 0.640
-
-PERIOD        = 2.0         # ns
-CLOCK_EDGE    = 0.05        # ns
-FIRST_EDGE    = 0.5         # ns, mid-rise of the first CKA edge
-LEVEL_DELAY   = 0.3         # ns after the slice's own edge
-LEVEL_EDGE    = 0.1         # ns
-START_DELAY   = 0.5         # ns after a CKA edge
+TAPS          = (4,)        # judged in sign-off, VREF4
 LOGIC_EDGE    = 0.05        # ns
-GRID          = 0.1         # ns, linearize step
-DECIDE_READ   = 1.9         # ns after the own edge, where the sequencer would take Q
-MAX_STEP      = "20p"
-OPTIONS       = "method=gear reltol=1e-4"
+START_DELAY   = 0.5         # ns after a CKA edge
 
 WINDOW        = 16
 HALF_BIT      = 3           # COUNT bit that first sets as the count reaches WINDOW / 2
@@ -45,54 +34,20 @@ STEP_CLOCKS   = WINDOW + 2
 LEAD_CLOCKS   = 4
 START_CLOCKS  = 4
 
-REFERENCE_LIFT = 50e-3      # previous sample above the tap for a trip trial
 BRACKET        = 25e-3
 SECTIONS       = 16         # intervals per bisection run
 RESOLUTION     = 0.02e-3
 MAX_ROUNDS     = 6
 
-RAIL_MARGIN    = 0.1        # fraction of vdd a logic level may sit off its rail
-
 SLICES = {
-    "a": {"sel": TAP_BIT,     "offset": 0.0,        "output": "qa"},
-    "b": {"sel": 8 + TAP_BIT, "offset": PERIOD / 2, "output": "qb"},
+    "a": {"sel": 0, "offset": 0.0,        "output": "qa"},
+    "b": {"sel": 8, "offset": PERIOD / 2, "output": "qb"},
 }
-
-FATAL = re.compile(r"error|abort|fail|cannot|unable|not found|too small|unknown subckt"
-                   r"|no such|singular", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
 
 
 # ============================================================================
 # Run folder and tools
 # ============================================================================
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-             "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}")
-    settings = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(settings[name]).is_file():
-            raise BenchError(f"{name} {settings[name]} is not a file")
-    netlist = Path(settings["SIGNOFF_NETLIST"]).read_text().lower()
-    for cell in ("tf_inmux", "tf_ladder", "tf_core"):
-        if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.MULTILINE):
-            raise BenchError(f"SIGNOFF_NETLIST defines no {cell}")
-    run_dir = Path(settings["SIGNOFF_DIR"]).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    settings["SIGNOFF_DIR"] = run_dir
-    try:
-        settings["vdd"] = float(settings["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD {settings['SIGNOFF_VDD']!r} is not a number") from None
-    return settings
-
 
 def build_image(run_dir):
     # Each run builds its own image, so corners running side by side never
@@ -107,111 +62,9 @@ def build_image(run_dir):
     return image
 
 
-def run_deck(run_dir, name, text, vectors, stop, halts=False):
-    deck = run_dir / f"testmode_{name}.cir"
-    table = run_dir / f"testmode_{name}.dat"
-    log = run_dir / f"testmode_{name}.log"
-    table.unlink(missing_ok=True)
-    deck.write_text(text.replace("@TABLE@", str(table)))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if FATAL.search(line):
-            raise BenchError(f"{deck.name}: {line.strip()}, see {log}")
-    if halts:
-        stop = halted_at(result.stdout, deck.name)
-    return read_table(table, vectors, stop)
-
-
-def halted_at(output, name):
-    found = re.findall(r"^testmode_end_s = (\S+)\s*$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"{name}: {len(found)} end times printed, expected one")
-    try:
-        return float(found[0]) * 1e9
-    except ValueError:
-        raise BenchError(f"{name}: end time {found[0]!r} unparsed") from None
-
-
-def read_table(path, vectors, stop):
-    if not path.is_file():
-        raise BenchError(f"{path.name} was not written")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    wanted = ["time"] + [f"v({vector})" for vector in vectors]
-    if [name.lower() for name in header] != wanted:
-        raise BenchError(f"{path.name}: columns {header}, expected {wanted}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise BenchError(f"{path.name} line {number} unparsed: {line!r}") from None
-        if len(values) != len(wanted):
-            raise BenchError(f"{path.name} line {number} has {len(values)} fields")
-
-        # linearize runs on to the planned stop after a halt, with rows
-        # that hold no simulation, so the table ends at the last real time.
-        if values[0] > stop * 1e-9 * (1 + 1e-9):
-            break
-        rows.append(values)
-    if not rows or rows[-1][0] < (stop - GRID) * 1e-9:
-        raise BenchError(f"{path.name} ends before {stop} ns")
-    return Table(rows, vectors)
-
-
-class Table:
-
-    def __init__(self, rows, vectors):
-        self.rows = rows
-        self.column = {vector: index + 1 for index, vector in enumerate(vectors)}
-        self.end = rows[-1][0] * 1e9
-
-    def at(self, vector, when):
-        index = round(when / GRID)
-        if abs(index * GRID - when) > 1e-6:
-            raise BenchError(f"read at {when} ns is off the {GRID} ns grid")
-        if not 0 <= index < len(self.rows):
-            raise BenchError(f"read at {when} ns lies outside the run")
-        row = self.rows[index]
-        if abs(row[0] * 1e9 - index * GRID) > 1e-3:
-            raise BenchError(f"table row {index} sits at {row[0]} s")
-        return row[self.column[vector]]
-
-    def bit(self, vector, when):
-        rail = self.at("vdd", when)
-        level = self.at(vector, when) / rail
-        if level > 1 - RAIL_MARGIN:
-            return 1
-        if level < RAIL_MARGIN:
-            return 0
-        raise BenchError(f"v({vector}) = {level * rail:.3f} V at {when} ns is no logic level")
-
-    def bit_or_none(self, vector, when):
-        try:
-            return self.bit(vector, when)
-        except BenchError as error:
-            if "no logic level" not in str(error):
-                raise
-            return None
-
-
 # ============================================================================
 # Deck pieces
 # ============================================================================
-
-def edge(index, offset=0.0):
-    return FIRST_EDGE + index * PERIOD + offset
-
-
-def pwl(points):
-    return " ".join(f"{when:.4f}n {level}" for when, level in points)
-
 
 def staircase(lead, levels, changes):
     points = [(0.0, f"{lead:.7f}")]
@@ -221,70 +74,10 @@ def staircase(lead, levels, changes):
     return pwl(points)
 
 
-def test_path(settings, test_source):
-    delay = FIRST_EDGE - CLOCK_EDGE / 2
-    high = PERIOD / 2 - CLOCK_EDGE
-    return f"""
-.include "{Path(settings['SIGNOFF_HEADER']).resolve()}"
-.include "{Path(settings['SIGNOFF_NETLIST']).resolve()}"
-
-* supplies
-vvdd   vdd 0 {{vdd}}
-vvss   vss 0 0
-
-* tester
-vtest  test_source 0 pwl({test_source})
-rtest  test_source test 50
-vpmt   pmt_source 0 {PMT_LEVEL}
-rpmt   pmt_source pmt 50
-vrt    vrt_source 0 {VRT_LEVEL}
-rrt    vrt_source vrt 10
-vrb    vrb_source 0 {VRB_LEVEL}
-rrb    vrb_source vrb 10
-vcka   cka_source 0 pulse(0 {{vdd}} {delay}n {CLOCK_EDGE}n {CLOCK_EDGE}n {high}n {PERIOD}n)
-rcka   cka_source cka 50
-vckb   ckb_source 0 pulse({{vdd}} 0 {delay}n {CLOCK_EDGE}n {CLOCK_EDGE}n {high}n {PERIOD}n)
-rckb   ckb_source ckb 50
-
-* test path, tap 4
-xmux   pmt test vdd vin vdd vss tf_inmux
-xlad   vrt vrb vref1 vref2 vref3 vref4 vref5 vref6 vref7 vss tf_ladder
-xcore  vin vref4 cka ckb qa qb vdd vss tf_core
-
-* estimated wire loads
-xwvin  vin vss cparasitic c=60f
-xwtap  vref4 vss cparasitic c=20f
-"""
-
-
-def control(vectors, stop, halt=None):
-    names = " ".join(f"v({vector})" for vector in vectors)
-    run = f"tran {GRID}n {stop}n 0 {MAX_STEP}"
-    report = ""
-    if halt is not None:
-        run = crossing_run(stop, *halt)
-        report = "print testmode_end_s\n"
-
-    # A decision within 0.1 mV of the trip point follows the integration
-    # error at the default reltol. At 1e-4 the trip point stays within
-    # 0.04 mV of a 0.5 ps reference run. XSPICE cuts trtol to 1 in the
-    # decks that hold the sequencer, so xtrtol restores the default there
-    # and every deck integrates alike.
-    return f"""
-.options {OPTIONS}
-
-.control
-set num_threads=1
-set xtrtol=7
-{run}
-option numdgt=9
-{report}linearize {names}
-set wr_singlescale
-set wr_vecnames
-wrdata @TABLE@ {names}
-.endc
-.end
-"""
+def halt_control(stop, halt):
+    if halt is None:
+        return None, ""
+    return crossing_run(stop, *halt), "print testmode_end_s\n"
 
 
 def crossing_run(stop, rail, reads):
@@ -311,9 +104,9 @@ end
 let testmode_end_s = time[length(time) - 1]"""
 
 
-def sequencer(image, sel, rstn, start):
-    qa = " ".join("qa" if bit == TAP_BIT else "0" for bit in reversed(range(7)))
-    qb = " ".join("qb" if bit == TAP_BIT else "0" for bit in reversed(range(7)))
+def sequencer(image, sel, tap, rstn, start):
+    qa = " ".join("qa" if bit == tap - 1 else "0" for bit in reversed(range(7)))
+    qb = " ".join("qb" if bit == tap - 1 else "0" for bit in reversed(range(7)))
     sel_sources = "\n".join(f"vsel{bit}  sel{bit} 0 {'{vdd}' if sel >> bit & 1 else 0}"
                             for bit in reversed(range(4)))
     inputs = f"cka ckb rstn start win sel3 sel2 sel1 sel0 {qa} {qb}"
@@ -347,8 +140,9 @@ adac   [{outputs}]
 # Staircase through the sequencer
 # ============================================================================
 
-def count_levels(settings, image, slice_name, stage, levels, lead=None, halts=False):
-    slice_ = SLICES[slice_name]
+def count_levels(settings, image, tap, phase, stage, levels, lead=None, halts=False):
+    slice_ = SLICES[phase]
+    slice_name = f"{phase}{tap}"
     steps = range(len(levels))
     first = [LEAD_CLOCKS + step * STEP_CLOCKS for step in steps]
 
@@ -374,9 +168,9 @@ def count_levels(settings, image, slice_name, stage, levels, lead=None, halts=Fa
     lead = levels[0] if lead is None else lead
     vectors = ["vdd", "done"] + [f"count{bit}" for bit in range(10)]
     text = (f"tf_seq test-mode staircase, slice {slice_name}, {stage}\n"
-            + test_path(settings, staircase(lead, levels, changes))
-            + sequencer(image, slice_["sel"], rstn, pwl(start_points))
-            + control(vectors, stop, halt))
+            + test_path(settings, staircase(lead, levels, changes), tap)
+            + sequencer(image, slice_["sel"] + tap - 1, tap, rstn, pwl(start_points))
+            + control(vectors, stop, *halt_control(stop, halt)))
     table = run_deck(settings["SIGNOFF_DIR"], f"{stage}_{slice_name}", text, vectors,
                      stop, halts)
 
@@ -401,16 +195,17 @@ def count_levels(settings, image, slice_name, stage, levels, lead=None, halts=Fa
     return counts
 
 
-def measure_threshold(settings, image, slice_name):
-    coarse = extract.coarse_levels(TAP)
-    coarse_counts = count_levels(settings, image, slice_name, "coarse", coarse, halts=True)
+def measure_threshold(settings, image, tap, phase):
+    slice_name = f"{phase}{tap}"
+    coarse = extract.coarse_levels(model.ideal_tap(tap))
+    coarse_counts = count_levels(settings, image, tap, phase, "coarse", coarse, halts=True)
     report_counts(slice_name, "coarse", coarse, coarse_counts)
 
     # The fine run starts on the last coarse level, below the crossing, and
     # spends one window above it before the fine staircase.
     return_level, fine = extract.fine_plan(coarse, coarse_counts, WINDOW)
     levels = [return_level] + fine
-    counts = count_levels(settings, image, slice_name, "fine", levels,
+    counts = count_levels(settings, image, tap, phase, "fine", levels,
                           lead=coarse[len(coarse_counts) - 1])
     report_counts(slice_name, "fine", levels, counts)
 
@@ -426,71 +221,15 @@ def report_counts(slice_name, stage, levels, counts):
 # Trip point by bisection
 # ============================================================================
 
-def decide(settings, slice_name, round_number, trials):
-    slice_ = SLICES[slice_name]
-    offset = slice_["offset"]
-    output = slice_["output"]
-    reference = TAP + REFERENCE_LIFT
+def slice_trip(settings, tap, phase):
+    centre = model.ideal_tap(tap)
 
-    # Each trial takes two own-phase samples: the reference level, then the
-    # trial level.
-    samples = [LEAD_CLOCKS + 2 * index for index in range(len(trials))]
-    points = [(0.0, f"{reference:.7f}")]
-    for sample, level in zip(samples, trials):
-        change = edge(sample, offset) + LEVEL_DELAY
-        points += [(change, f"{reference:.7f}"), (change + LEVEL_EDGE, f"{level:.7f}"),
-                   (change + PERIOD, f"{level:.7f}"),
-                   (change + PERIOD + LEVEL_EDGE, f"{reference:.7f}")]
-    stop = edge(samples[-1] + 2, offset) + 2 * GRID
+    def fixture(settings, source):
+        return test_path(settings, source, tap)
 
-    vectors = ["vdd", output]
-    text = (f"tf_core trip-point bisection, slice {slice_name}, run {round_number}\n"
-            + test_path(settings, pwl(points))
-            + control(vectors, stop))
-    table = run_deck(settings["SIGNOFF_DIR"], f"trip_{slice_name}_{round_number}",
-                     text, vectors, stop)
-
-    decisions = []
-    for sample, level in zip(samples, trials):
-        if table.bit(output, edge(sample, offset) + DECIDE_READ) != 0:
-            raise BenchError(f"slice {slice_name}: reference sample above "
-                             f"{level:.6f} V answered 1")
-        # A trial within a few uV of the trip point can leave the latch
-        # unresolved at the read. It is kept out of the bracket, which then
-        # rests on the nearest clean decisions either side.
-        decisions.append(table.bit_or_none(output, edge(sample + 1, offset) + DECIDE_READ))
-    return decisions
-
-
-def measure_trip(settings, slice_name):
-    low, high = TAP - BRACKET, TAP + BRACKET
-    trials = [high - index * (high - low) / SECTIONS for index in range(SECTIONS + 1)]
-    for round_number in range(MAX_ROUNDS):
-        decisions = decide(settings, slice_name, round_number, trials)
-        ordered = sorted(zip(trials, decisions), reverse=True)
-        pattern = "".join("x" if decision is None else str(decision) for _, decision in ordered)
-        print(f"trip_{slice_name}_{round_number} {ordered[0][0]:.7f} V down: {pattern}",
-              file=sys.stderr)
-        if round_number == 0 and (pattern[0] != "0" or pattern[-1] != "1"):
-            raise BenchError(f"slice {slice_name}: no trip point between "
-                             f"{low:.6f} V and {high:.6f} V")
-
-        # A decision against its neighbours widens the bracket to span the
-        # first 1 and the last 0.
-        levels = [level for level, _ in ordered]
-        first_one = pattern.find("1") if "1" in pattern else len(levels)
-        last_zero = pattern.rfind("0")
-        zeros_above = [index for index in range(first_one) if pattern[index] == "0"]
-        ones_below = [index for index in range(last_zero + 1, len(levels)) if pattern[index] == "1"]
-        if zeros_above:
-            high = min(high, levels[zeros_above[-1]])
-        if ones_below:
-            low = max(low, levels[ones_below[0]])
-        if high - low <= RESOLUTION:
-            return (high + low) / 2
-        trials = [high - index * (high - low) / SECTIONS for index in range(1, SECTIONS)]
-    raise BenchError(f"slice {slice_name}: bracket still {(high - low) * 1e3:.4f} mV "
-                     f"after {MAX_ROUNDS} runs")
+    trip = Trip(f"{phase}{tap}", fixture, phase, centre, centre - BRACKET, centre + BRACKET,
+                sections=(SECTIONS,), resolution=RESOLUTION, rounds=MAX_ROUNDS)
+    return measure_trip(settings, trip)
 
 
 # ============================================================================
@@ -503,26 +242,55 @@ def worst_error_mv(thresholds, trips):
     return max(abs(thresholds[name] - trips[name]) for name in thresholds) * 1e3
 
 
-def main():
-    began = time.monotonic()
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="testmode")
+    parser.add_argument("--taps", default=",".join(str(tap) for tap in TAPS),
+                        help="taps to sweep, as 1,4,7")
+    parser.add_argument("--model", help="model parameters of the same corner, printed beside")
+    parser.add_argument("--workers", type=int, default=4)
+    args = parser.parse_args(argv)
     try:
-        settings = environment()
+        args.taps = sorted({int(tap) for tap in args.taps.split(",")})
+    except ValueError:
+        parser.error(f"taps {args.taps!r} are not integers")
+    if not all(1 <= tap <= model.TAPS for tap in args.taps):
+        parser.error(f"taps {args.taps} lie outside 1 to {model.TAPS}")
+    return args
+
+
+def main(argv=None):
+    args = arguments(argv)
+    began = time.monotonic()
+    keys = [(tap, phase) for tap in args.taps for phase in SLICES]
+    try:
+        channel = model.Channel.load(args.model) if args.model else None
+        settings = environment(("tf_inmux", "tf_ladder", "tf_core"))
         image = build_image(settings["SIGNOFF_DIR"])
-        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-            thresholds = {name: pool.submit(measure_threshold, settings, image, name)
-                          for name in SLICES}
-            trips = {name: pool.submit(measure_trip, settings, name) for name in SLICES}
-            thresholds = {name: job.result() for name, job in thresholds.items()}
-            trips = {name: job.result() for name, job in trips.items()}
-    except (BenchError, extract.ExtractionError, OSError) as error:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+            thresholds = {key: pool.submit(measure_threshold, settings, image, *key)
+                          for key in keys}
+            trips = {key: pool.submit(slice_trip, settings, *key) for key in keys}
+            thresholds = {key: job.result() for key, job in thresholds.items()}
+            trips = {key: job.result() for key, job in trips.items()}
+    except (BenchError, extract.ExtractionError, model.ModelError, OSError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1
 
     error_mv = worst_error_mv(thresholds, trips)
-    for name in SLICES:
-        print(f"threshold_{name}_v = {thresholds[name]:.7f}")
-        print(f"trip_{name}_v = {trips[name]:.7f}")
+    for tap, phase in keys:
+        print(f"threshold_{phase}{tap}_v = {thresholds[(tap, phase)]:.7f}")
+        print(f"trip_{phase}{tap}_v = {trips[(tap, phase)]:.7f}")
     print(f"error_mv = {error_mv:.4f}")
+
+    if channel is not None:
+        print(f"{'slice':<6} {'test mode V':>12} {'trip V':>10} {'model V':>10} "
+              f"{'test-trip mV':>13} {'model-trip mV':>14}", file=sys.stderr)
+        for tap, phase in keys:
+            predicted = model.test_threshold(channel.slice(tap, phase))
+            read, trip = thresholds[(tap, phase)], trips[(tap, phase)]
+            print(f"{phase}{tap:<5} {read:>12.6f} {trip:>10.6f} {predicted:>10.6f} "
+                  f"{(read - trip) * 1e3:>13.3f} {(predicted - trip) * 1e3:>14.3f}",
+                  file=sys.stderr)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"corner {settings['SIGNOFF_CORNER']} cpu_s {usage.ru_utime + usage.ru_stime:.1f} "

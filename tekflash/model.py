@@ -98,13 +98,19 @@ class Slice:
 # Test mode
 # ============================================================================
 
+# The sequencer counts a step's decisions from the second on, so one
+# decision at the new level comes before the window.
+SETTLE = 1
+
+
 def _step(slice_, level, window, clocks, state):
     after_one = slice_.probability(level, 1)
     after_zero = slice_.probability(level, 0)
+    first = min(SETTLE, clocks - window)
     count = 0.0
     for clock in range(clocks):
         state = state * after_one + (1 - state) * after_zero
-        if clock >= clocks - window:
+        if first <= clock < first + window:
             count += state
     return count, state
 
@@ -112,9 +118,9 @@ def _step(slice_, level, window, clocks, state):
 def window_counts(slice_, levels, window, clocks=None, previous=0.0):
     """Expected counts of a staircase, one window at each level in order.
 
-    The slice decides on every clock of a step, and the window takes the
-    last `window` decisions. `previous` is the probability that the
-    decision before the first step was 1.
+    The slice decides on every clock of a step, and the window takes
+    `window` decisions from the second on. `previous` is the probability
+    that the decision before the first step was 1.
     """
     window = extract._check_window(window)
     clocks = window if clocks is None else clocks
