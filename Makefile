@@ -62,7 +62,7 @@ model-parameters:
 datasheet: layout-picture
 	signoff sim $(CONFIG) decision --corner ss_cold --samples 0 \
 	  --at overdrive=1m,2m,5m,10m,20m --out build/datasheet/decision
-	$(PYTHON) doc/plots.py build/signoff/tekflash build/datasheet/decision doc
+	$(PYTHON) doc/datasheet.py build/signoff/tekflash build/signoff/tf_core build/datasheet/decision doc
 
 include benches/cosim.mk
 

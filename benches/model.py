@@ -38,6 +38,15 @@ WIDE          = ((25e-3, 30e-3), (24, 16))
 
 NOISE_DECK    = ROOT / "benches" / "noise.sp"
 
+# A slice with no trip point in the wide bracket is stuck. The bench then
+# prints the bracket as its error, as the hysteresis bench does, so that the
+# row fails on a figure.
+STUCK_MV      = 50.0
+
+
+class Stuck(Exception):
+    pass
+
 
 # ============================================================================
 # Ladder
@@ -109,8 +118,10 @@ def bisect(settings, name, fixture, phase, centre, plan, direction):
         try:
             return measure_trip(settings, trip)
         except BenchError as error:
-            if "no trip point" not in str(error) or sections == WIDE[1]:
+            if "no trip point" not in str(error):
                 raise
+            if sections == WIDE[1]:
+                raise Stuck(str(error)) from None
             print(f"{name}: {error}, widening", file=sys.stderr)
             name += "_wide"
 
@@ -142,6 +153,16 @@ def path_trip(settings, tap, phase, predicted):
 # Main
 # ============================================================================
 
+def gather(jobs):
+    # Runs not started yet are dropped once one job fails.
+    try:
+        return {key: job.result() for key, job in jobs.items()}
+    except BaseException:
+        for job in jobs.values():
+            job.cancel()
+        raise
+
+
 def build_channel(settings, taps, noise_v, trips):
     slices = []
     for (tap, phase), (down, up) in sorted(trips.items()):
@@ -165,7 +186,7 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             jobs = {key: pool.submit(core_trips, settings, key[0], key[1], *taps[key[0]])
                     for key in keys}
-            trips = {key: job.result() for key, job in jobs.items()}
+            trips = gather(jobs)
 
         channel = build_channel(settings, taps, noise_v, trips)
         parameters = channel.parameters("benches/model.py, the model bench of "
@@ -178,7 +199,11 @@ def main():
             jobs = {key: pool.submit(path_trip, settings, key[0], key[1],
                                      channel.slice(*key).trip(0))
                     for key in judged}
-            measured = {key: job.result() for key, job in jobs.items()}
+            measured = gather(jobs)
+    except Stuck as error:
+        print(f"model: {error}, so the slice is stuck", file=sys.stderr)
+        print(f"error_mv = {STUCK_MV:.4f}")
+        return 0
     except (BenchError, model.ModelError, extract.ExtractionError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
