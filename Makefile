@@ -8,7 +8,7 @@ BENCHES := channel offset decision hysteresis kickback kickstep power noise prea
 CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
 
-.PHONY: typ corners mc test cosim layout layout-picture
+.PHONY: typ corners mc flow test cosim layout layout-picture
 
 # ----------------------------------------------------------------------------
 # Design runs
@@ -27,6 +27,9 @@ corners: layout
 
 mc: layout
 	signoff sim $(CONFIG) offset --corner tt --samples 30
+
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 include benches/cosim.mk
 

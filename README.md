@@ -40,7 +40,18 @@ The table below gives each row of the specification as it stands. Unless a row s
 | Offset sigma, 30 samples (stretch) | at most 3 mV | 3.13 mV | 3.03 mV | 3.48 mV | core extracted | missed |
 | Kickback with a 150 mV step between samples (project row) | at most 4 mV | 0.69 mV | 0.55 mV | 0.79 mV | core extracted | met |
 | Model against transistors | at most 1 mV | | | | | not built |
-| Sequencer bench, reset test and flow rows | | | | | | not built |
+| Sequencer bench and reset test | | | | | | not built |
+
+The sequencer tf_seq is taken through the kit's stock OpenROAD flow by the flow bench (`make flow` runs the same script), and its figures from `signoff sim signoff/tekflash.toml flow --corner tt` are given below. The routed design is timed by OpenSTA with its extracted parasitics, one library corner at a time, with a 5 % derate early and late on cells and nets. The slow library is at 1.08 V and 125 C, the fast one at 1.32 V and -40 C.
+
+| Figure | Limit | Slow library | Fast library | Status |
+|---|---|---|---|---|
+| Sequencer setup slack | at least 0 | 0.241 ns | 0.790 ns | met |
+| Sequencer hold slack | at least 0 | 0.280 ns | 0.124 ns | met |
+| Sequencer detailed-route violations | at most 0 | 0 | | met |
+| Sequencer power, default activity | | 0.970 mW | | for reference |
+
+The flow's OpenRCX rules hold one corner, so both libraries are timed with the same nominal parasitics. The power is the flow's report at the slow library with OpenSTA's default switching activity, not a simulated workload.
 
 The drawn core passes DRC and LVS through `signoff run signoff/tf_core.toml` (area 15,840 um2 as reported, 76.6 um by 206.8 um). Its channel-and-spine wiring puts 15 to 24 fF on each SA1 and SA2 node, against the 1 fF estimated for the schematic, and leaves a systematic offset of 0.03 mV at tt but -4.8 mV at ss_cold. At ss_cold the extracted slices are therefore too slow and carry memory, which opens the decision, hysteresis and test-mode rows there (design failure notes, section 14). The rows met on the schematic core before the layout are given in the design review. The kickback figures come from `signoff sim signoff/tekflash.toml kickback --corner C --samples 0` on the committed tree, because the sign-off run's kickback bench stopped on a probe of an extracted net under its schematic name, since mended. Beside the pin peak the bench prints the bus peak (1.57, 1.46 and 1.59 mV at tt, ss_cold and ff_hot), the largest charge through the 50 ohm source in the 0.5 ns after a clock edge (0.23, 0.63 and 1.10 fC), and the least drain-source voltage of a steered cascode through the kicks (0.067, 0.141 and 0.023 V). The noise figure comes from .noise of the preamplifier and of SA1 at the start of its integration, both integrated up to 1/(2 x 150 ps) and referred through the preamplifier's gain. It is an estimate, because ngspice has no periodic noise analysis, and its bench holds the schematic blocks.
 
@@ -96,7 +107,7 @@ The macro's pins are listed below. The channel needs VRT and VRB from buffered r
 
 ## 3. Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in signoff/pending. It also needs ngspice 45, Icarus Verilog, Yosys, KLayout with the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with numpy and pytest. The two set-up commands are `make typ` and `make test`.
+The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in signoff/pending. It also needs ngspice 45, Icarus Verilog, Yosys, KLayout with the IHP SG13G2 kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, and Python 3 with numpy and pytest. The two set-up commands are `make typ` and `make test`.
 
 | Command | What it does |
 |---|---|
@@ -105,6 +116,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make layout` | draws tf_core into build/layout/tf_core.gds |
 | `make corners` | every bench at tt, ss_cold and ff_hot without mismatch |
 | `make mc` | the offset bench with 30 mismatch samples at tt |
+| `make flow` | tf_seq through the stock OpenROAD flow into build/flow, printing slack, route violations and power |
 
 ## 4. Run time
 
@@ -122,6 +134,8 @@ The time of each bench's run at ss_cold in the sign-off run on 8 cores is given 
 | noise | 2 s |
 | testmode | 352 s of wall time, four ngspice runs in parallel (363 s at tt, 593 s of CPU) |
 
+The sequencer's flow bench took 68 s of wall time and 85 s of CPU time on two threads in the `signoff sim` run of section 1.
+
 The whole sign-off run of the channel (`signoff run signoff/tekflash.toml`) took 22 min 33 s on 8 cores, with 8722 s of CPU time, and the drawn core's (`signoff run signoff/tf_core.toml`) 1 min 52 s. The runs have not been timed on 2 cores; the CPU time puts the channel's near 75 minutes there.
 
 ## 5. Layout of the project
@@ -132,6 +146,7 @@ The whole sign-off run of the channel (`signoff run signoff/tekflash.toml`) took
 | benches/ | ngspice decks, the shared channel fixture, the test-mode bench and the co-simulation wrapper |
 | layout/ | the core's KLayout script and its picture script |
 | rtl/ | tf_seq.sv |
+| flow/ | ORFS configuration, constraints, sign-off timing script and flow script of tf_seq |
 | tekflash/ | Python: test-mode extractor and tester procedure, channel code judge |
 | tests/ | pytest; cases/ for inputs written here, faults/ for the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
