@@ -11,7 +11,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 PULSES  ?= 100000
 
-.PHONY: typ corners mc testmode model model-parameters datasheet sequencer test cosim layout layout-picture
+.PHONY: typ corners mc testmode model model-parameters datasheet sequencer flow test cosim layout layout-picture
 
 # ----------------------------------------------------------------------------
 # Design runs
@@ -63,6 +63,9 @@ datasheet: layout-picture
 	signoff sim $(CONFIG) decision --corner ss_cold --samples 0 \
 	  --at overdrive=1m,2m,5m,10m,20m --out build/datasheet/decision
 	$(PYTHON) doc/datasheet.py build/signoff/tekflash build/signoff/tf_core build/datasheet/decision doc
+
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 include benches/cosim.mk
 
