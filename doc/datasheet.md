@@ -1,0 +1,155 @@
+# tekflash datasheet
+
+## 1. Design
+
+tekflash is one photomultiplier pixel channel for a photon-counting imaging chip, drawn as a hard macro for IHP SG13G2 on sg13_lv devices. The PMT input, at a 0.80 V baseline, is compared with seven thresholds 20 mV apart, from 20 mV to 140 mV below the baseline, on the rising edges of two complementary 500 MHz clocks. The channel therefore gives a 7-bit thermometer code at 1 GS/s. A slice's output Q is 1 when the input lies below its threshold, and the code at a sampling instant is the number of slices of that phase whose Q is 1. Offsets are untrimmed.
+
+The thresholds come from an rppd ladder of eight equal segments between the references VRT and VRB, with a cap_cmim on every tap. A transmission-gate mux puts either the PMT pin or the tester pin on the input bus, which runs past the seven cores. Each core holds its own bias cell, a cascoded NMOS preamplifier split into one half for each slice, and the two slices of one threshold. A slice is a clocked StrongArm (SA1) on its preamplifier half, a reduced second StrongArm (SA2) fired by a completion gate on SA1's outputs, and a NAND RS latch, after the modified StrongArm of the parent design ("PulseNet: A Parallel Flash Sampler and Digital Processor IC for Optical SETI", Section II). The bus and the taps see only gates that never switch, so each slice's clocked kick lands on its preamplifier's outputs and stays off the PMT pin.
+
+```
+ PMT  --50R--+                         +-- tf_core 1 -- QA1 QB1
+             |-- tf_inmux -- VIN bus --+-- tf_core 2 -- QA2 QB2
+ TEST --50R--+      |                  :                 :
+ TESTEN ------------+                  +-- tf_core 7 -- QA7 QB7
+ VRT --10R-- tf_ladder -- VREF1..VREF7 (0.5 pF cap_cmim on each tap)
+ VRB --10R--/
+ tf_core: tf_bias -> VBN, VCAS
+          tf_pre (VIN against VREF) -> VPA/VNA -> slice A on CKA -> QA
+                                    -> VPB/VNB -> slice B on CKB -> QB
+ slice:   tf_clkbuf -> tf_sa1 -> tf_done -> tf_sa2 -> tf_rslatch -> Q
+ QA1..QA7, QB1..QB7 -- tf_seq (test mode) -- COUNT[9:0], DONE
+```
+
+A synthesised test sequencer, tf_seq, counts the ones of one selected slice over a window of 16 or 1023 clocks while a tester steps the tester pin. The extractor in tekflash/extract.py turns the counts into thresholds, and the Python model in tekflash/model.py predicts them from block simulations.
+
+## 2. Pins
+
+The macro's pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| PMT | analog in | pixel input, 0.80 V baseline, from 50 ohm |
+| TEST | analog in | tester pin, from 50 ohm |
+| TESTEN | digital in, static | 1 selects TEST onto the bus |
+| VRT, VRB | analog in | ladder references, 0.800 V and 0.640 V |
+| CKA, CKB | clock in | complementary 500 MHz clocks, rising edges sample |
+| QA1..QA7, QB1..QB7 | digital out | thermometer outputs of each phase, held for one period |
+| RSTN | digital in | sequencer reset, active low, asynchronous |
+| SEL[3:0] | digital in | slice select, 0 to 6 for phase A taps 1 to 7, 8 to 14 for phase B; 7 and 15 count nothing |
+| WIN | digital in | window, 0 for 16 clocks and 1 for 1023 |
+| START | digital in | a rising edge starts a window; asynchronous, synchronised to CKA |
+| COUNT[9:0], DONE | digital out | ones counted in the last window, window finished |
+
+## 3. Operating conditions
+
+The channel is specified over the conditions below. Every bench drives the macro through the source impedances given here.
+
+| Parameter | Condition |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| PMT source | 50 ohm, baseline 0.80 V, pulses down to 0.64 V |
+| Tester source | 50 ohm, 0.64 to 0.80 V; a deselected PMT or TEST pin must stay below VIN + 0.5 V, because the mux PMOS wells sit on VIN |
+| Clocks | CKA and CKB complementary at 500 MHz, 50 ps edges, from 50 ohm |
+| References | VRT = 0.800 V and VRB = 0.640 V, each from a buffered source of at most 10 ohm |
+
+The ladder is 2.9 kohm in all, so VRT sources and VRB sinks about 55 uA. The reference sources must hold their level against the comparators' kicks, which reach the ladder through the tap capacitors, so each needs its own decoupling at the pin. At 10 ohm the end taps sit 0.42 mV off their ideal levels (model bench, ladder .op at tt), and that error is part of each slice's threshold in the model. The power figure of section 4 includes the reference sources' share. The sequencer is powered from the same supply and adds the flow's 0.97 mW (section 8).
+
+## 4. Results
+
+Every row of the specification is given below with its figure at each corner. The figures come from the last sign-off runs of the two configurations, `signoff run signoff/tekflash.toml` for the channel and `signoff run signoff/tf_core.toml` for the drawn core alone. Every bench that holds tf_core simulates it extracted from its drawn layout, and the mux and ladder from their schematics, whatever label the sign-off command prints. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). Rows still open are listed in signoff/pending with their reasons.
+
+<!-- results: generated by make datasheet (doc/datasheet.py) from the sign-off runs -->
+<!-- end of generated results -->
+
+The noise figure comes from .noise of the preamplifier and of SA1 at the start of its integration, both integrated up to 1/(2 x 150 ps) and referred through the preamplifier's gain. It is an estimate, because ngspice has no periodic noise analysis, and its bench holds the schematic blocks.
+
+The preamplifier's design figures from the preamp bench (`signoff sim signoff/tekflash.toml preamp --corner C`, schematic) are given below. The bandwidth is that of a pair whose slice is in reset, which is when it tracks the bus.
+
+| Corner | Gain over taps | Bandwidth | Pair Vds at tap 1 | Cascode Vds, steered |
+|---|---|---|---|---|
+| tt | 3.73 to 3.82 | 1.11 GHz | 0.160 V | 0.219 V |
+| ss_cold | 3.87 to 3.97 | 1.02 GHz | 0.122 V | 0.269 V |
+| ff_hot | 3.57 to 3.62 | 1.22 GHz | 0.211 V | 0.181 V |
+
+The corner crossings that the judged corners leave out were run once for each block's shortest bench, outside CI, on the schematic. The record of the corner crossings gives every figure and command, and the summary is given below.
+
+| Crossing | Decision (5 mV) | Hysteresis | Preamplifier gain, least | Kickback |
+|---|---|---|---|---|
+| ss, 85 C, 1.08 V | 0.820 ns | 0.25 mV | 2.45 (target 3.5) | |
+| ff, -40 C, 1.32 V | 0.328 ns | 0.06 mV | 5.00 | |
+| ff, 85 C, 1.08 V | 0.510 ns | 0.07 mV | 1.78 (target 3.5) | 0.72 mV |
+| sf, -40 C, 1.08 V | 0.647 ns | 0.10 mV | 3.69 | |
+| sf, 85 C, 1.32 V | 0.396 ns | 0.13 mV | 3.43 (target 3.5) | |
+| fs, -40 C, 1.08 V | 0.639 ns | 0.13 mV | 3.06 (target 3.5) | |
+| fs, 85 C, 1.32 V | 0.392 ns | 0.17 mV | 3.67 | |
+| ss with bcs passives, -40 C | 0.823 ns | 0.30 mV | 3.57 | |
+| ff with wcs passives, 85 C | 0.332 ns | 0.30 mV | 3.83 | 2.17 mV |
+
+Every crossing meets the decision, hysteresis and kickback rows on the schematic. The preamplifier's gain misses its 3.5 target at four crossings, where the pair runs out of headroom on tap 1, and that case is listed in signoff/pending.
+
+## 5. Aperture delay
+
+The channel bench judges every corner with one aperture delay of -280 ps, so the code at each clock edge is compared with the PMT source 280 ps before the pin edge. The aperture bench (`signoff sim signoff/tekflash.toml aperture --corner C`, schematic core) gives the clock path less the preamplifier's lag behind the source on a 150 mV/ns edge, for taps 1 and 7, listed below. The range runs from -235 to -322 ps, and -280 ps lies within 45 ps of every value.
+
+| Corner | Clock path | Lag at tap 1 | Lag at tap 7 | Aperture at tap 1 | Aperture at tap 7 |
+|---|---|---|---|---|---|
+| tt | 71 ps | 311 ps | 346 ps | -239 ps | -275 ps |
+| ss_cold | 103 ps | 339 ps | 425 ps | -236 ps | -322 ps |
+| ff_hot | 55 ps | 290 ps | 303 ps | -235 ps | -248 ps |
+
+## 6. Test mode and extractor
+
+In test mode TESTEN is 1 and the tester steps TEST while the sequencer counts one slice's ones. The tester first steps down in 2 mV from 25 mV above the ideal tap and stops one level after the count reaches half the window. It then returns 5 mV above that crossing for one window and steps down in 0.25 mV over 2 mV around it, each step a 16-clock window. The fine staircase is therefore entered from above, with the slice's previous decisions 0, so a slice with hysteresis under 5 mV still shows its crossing there. The extractor takes the threshold as the level where the fine counts cross half the window, interpolated between steps, and fails when no crossing lies inside the sweep or the return window already counts half.
+
+```
+python3 -m tekflash.extract COUNTS --window 16     # two columns: level in volts, count
+```
+
+The sequencer's timing is given below in CKA periods. START passes a two-flop synchroniser, so a window loads on the third CKA edge after START rises and counts on the next WIN edges. Each step of the tester lasts 18 clocks, and the count is read once DONE is high.
+
+| Event | CKA edge |
+|---|---|
+| START first sampled high | j + 1 |
+| window loads, COUNT and DONE cleared | j + 3 |
+| decisions counted | phase A of edges j + 2 to j + 1 + W, phase B of the CKB edges after j + 1 to j + W |
+| DONE rises with the last count | j + 3 + W |
+
+SEL and WIN must be held from the START that opens a window until its count has been read, because SEL[3] picks the phase on every counting edge. A START during a count restarts the window, and RSTN must be released with START low, or a window starts by itself two to three clocks later.
+
+## 7. Model
+
+The model gives each slice's test-mode threshold as
+
+    threshold(k, phase) = VRT - k (VRT - VRB) / 8 + ladder_error(k) + offset(k, phase)
+
+for a descending staircase. An ascending staircase adds hysteresis(k, phase), the trip-point shift after a decision of 1. The noise estimate sets the slope of the counts, and a slice whose hysteresis exceeds its noise latches once a noisy 1 falls inside its band, which lifts the reading of a window slightly above the noiseless trip point. The model bench takes the parameters from block runs at the same corner: the ladder's .op with its 10 ohm references, tf_core bisected at each of the seven tap voltages in both directions (the offset moves with the common mode), and the noise bench's .noise. It then runs the tester's procedure on the model, bisects the transistors on the full test path (tester pin, mux, ladder and extracted core) at taps 1, 4 and 7 for both phases, and prints the worst difference as model.error_mv.
+
+`make model` runs 100 000 pulses of the channel bench's shapes (3 ns at half height, 10 to 150 mV, 1 ns edges) at random arrival phases through each corner's parameters, with a seeded noise draw for every decision.
+
+## 8. Sequencer
+
+tf_seq is checked by a self-checking testbench in Icarus around the model: the slices' decisions are drawn from the model's thresholds with a seeded generator while a tester staircase steps, and every COUNT and DONE is compared with the expectation in both windows, for every select code, with reset in mid-window and START during a count. A reset test starts from unknown inputs and fails on any unknown output bit after reset. The logic fault, a window one clock short, is caught by the same bench.
+
+The routed sequencer is timed by OpenSTA with its extracted parasitics, one library corner at a time, with a 5 % derate early and late on cells and nets. The slow library is at 1.08 V and 125 C, the fast one at 1.32 V and -40 C. The flow's OpenRCX rules hold one corner, so both libraries use the same nominal parasitics. Its power is the flow's report at the slow library with OpenSTA's default switching activity.
+
+## 9. Layout
+
+The drawn core is tf_core: the bias cell, the preamplifier and both slices of one threshold. The preamplifier's pair is a cross-quad with dummies, its rppd loads are interleaved, and the SA1 pairs of the two slices share one common-centroid row pair. The slices are mirror images about the centre line. The layout is drawn by a KLayout script placing the kit's PCells, and passes the kit's DRC and LVS through `signoff run signoff/tf_core.toml`.
+
+![tf_core layout](tf_core_layout.png)
+
+## 10. Plots
+
+The plots below are made by `make datasheet` from the sign-off run of the channel, each labelled with the run that made it.
+
+![Trip points](trip_points.png)
+
+![Decision time](decision_time.png)
+
+![Channel codes](channel_codes.png)
+
+![Kickback](kickback.png)
+
+## 11. Run time
