@@ -97,3 +97,19 @@ The first drawing of tf_core passed DRC and LVS, but its extracted netlist carri
 | 4 | attempt 3 with SA1's tail node wired between its drains (and, separately, between its drains and outputs) | -1.8 to -3.6 mV at tt, -7.5 to -8.5 mV at ss_cold |
 
 Balancing the preamplifier outputs alone moved the offset by 2.5 mV, because SA1's clocked kick on them is common mode only when both load it equally. Attempt 3 is drawn. The remaining offset at ss_cold follows the tail node's unequal coupling to SA1's drains (3.3 against 1.9 fF) and outputs (1.8 against 0.5 fF): removing those couplings alone moved it by 2.6 mV. The channel-and-spine wiring of the script cannot hold those couplings equal, and it leaves every comparator node an order of magnitude above its estimated load. The fix is a compact drawing of each slice with SA1 and SA2 as symmetric blocks and local wiring, which is not done yet, so the rows judged on the extracted core that these loads break stay listed with their figures.
+
+## 15. Compact slices
+
+The fix of section 14 was drawn as compact slices. SA1, the completion gate, SA2 and the RS latch of each slice are stacked on one axis with the clock buffer beside SA1 and wired locally on Metal1 to Metal3, and the input pair rows run their drains and common source out to SA1 on three parallel Metal2 straps, the source strap between the two drain straps. Each SA1 and SA2 node then carries 1.3 to 7.4 fF of wiring, against 15 to 24 fF before. The first compact drawings met the decision row at once (0.714 and 0.720 ns at ss_cold, -40 C and 85 C) but left 1.32 and 1.38 mV of hysteresis at ss_cold. Spacing a preamplifier output from the supply track beside it and the two outputs of a pair further apart brought it to 0.91 mV, and the drawing that is committed gives the figures below. Each comes from `signoff sim signoff/tekflash.toml BENCH --corner C --samples 0`, or the tf_core configuration for core_hysteresis, on the committed layout script.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decision, -40 C and 85 C | 0.415 and 0.422 ns | 0.700 and 0.723 ns | 0.273 and 0.289 ns |
+| hysteresis | 0.54 mV | 0.84 mV | 0.34 mV |
+| core_hysteresis | 0.53 mV | 0.79 mV | 0.35 mV |
+| offset, no mismatch | -0.71 mV | -0.91 mV | -0.43 mV |
+| kickback | 0.72 mV | | |
+| testmode | | 0.35 mV | |
+| model | 0.28 mV | 0.34 mV | 0.23 mV |
+
+The hysteresis row at ss_cold is met with 0.16 mV to spare. The systematic offset, under 1 mV at every corner, follows the remaining difference between the two drain straps' neighbours, and a VSS shield either side of the drain straps is the next step.
