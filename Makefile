@@ -59,10 +59,14 @@ model-parameters:
 # Datasheet
 # ----------------------------------------------------------------------------
 
+DOC_PYTHON := build/venv/bin/python
+
 datasheet: layout-picture
+	$(PYTHON) -m venv --system-site-packages build/venv
+	$(DOC_PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
 	signoff sim $(CONFIG) decision --corner ss_cold --samples 0 \
 	  --at overdrive=1m,2m,5m,10m,20m --out build/datasheet/decision
-	$(PYTHON) doc/datasheet.py build/signoff/tekflash build/signoff/tf_core build/datasheet/decision doc
+	$(DOC_PYTHON) doc/datasheet.py build/signoff/tekflash build/signoff/tf_core build/datasheet/decision doc
 
 flow:
 	$(PYTHON) flow/run.py build/flow

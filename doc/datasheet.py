@@ -73,7 +73,7 @@ def table(path):
 
 def finish(figure, axes, run, path):
     axes.grid(True, linewidth=0.4, alpha=0.5)
-    figure.text(0.01, 0.01, run, fontsize=6, color="0.4")
+    figure.text(0.01, 0.01, run[:140], fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -106,8 +106,8 @@ def decision_time(decision, out, label):
     points = {}
     for log in sorted((decision / "spec" / "decision").glob("*/run.log")):
         parameters = log.parent.name
-        overdrive = re.search(r"overdrive=([0-9.]+)m", parameters)
-        temperature = re.search(r"temp=(-?[0-9.]+)", parameters)
+        overdrive = re.search(r"overdrive[=_]([0-9.]+)m", parameters)
+        temperature = re.search(r"temp[=_](-?[0-9.]+)", parameters)
         if not overdrive or not temperature:
             raise PlotError(f"{log}: folder name {parameters!r} holds no overdrive and temp")
         points.setdefault(float(temperature.group(1)), []).append(
@@ -122,7 +122,7 @@ def decision_time(decision, out, label):
     axes.set_xscale("log")
     axes.set_xlabel("overdrive, mV")
     axes.set_ylabel("clock to Q, ns")
-    axes.set_title("Decision time, tf_core extracted (1 ns: no decision in the half period)")
+    axes.set_title("Decision time at ss_cold, tf_core extracted")
     axes.legend(fontsize=7)
     finish(figure, axes, label, out / "decision_time.png")
 
@@ -158,13 +158,15 @@ def kickback(signoff, out, label):
     time = columns["time"] * 1e9
     pmt = columns["v(pmt)"]
     levels = 0.8 - 0.02 * np.clip(np.floor((time - 6.0) / 6.0) + 1, 0, 7)
+    # The 0.5 ns after each level step is left out, where the source itself moves.
+    offset = np.where((time > 6.0) & ((time - 6.0) % 6.0 < 0.5), np.nan, (pmt - levels) * 1e3)
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
-    axes.plot(time, (pmt - levels) * 1e3, linewidth=0.7)
+    axes.plot(time, offset, linewidth=0.7)
     axes.set_xlim(2, 48)
     axes.set_ylim(-4, 4)
     axes.set_xlabel("time, ns")
     axes.set_ylabel("PMT pin less its level, mV")
-    axes.set_title("Kickback at the PMT pin through 50 ohm, tt (steps to each tap every 6 ns)")
+    axes.set_title("Kickback at the PMT pin through 50 ohm, tt, each tap level")
     finish(figure, axes, label, out / "kickback.png")
 
 
@@ -208,7 +210,8 @@ def cell(entries, corner):
     for where, value in found:
         extra = where[len(corner):].strip(" ,")
         extra = extra.replace("sigma of 30 samples", "").strip(" ,")
-        texts.append(f"{value:.4g}" + (f" ({extra})" if extra else ""))
+        shown = f"{value:.0f}" if value.is_integer() else f"{value:.4g}"
+        texts.append(shown + (f" ({extra})" if extra else ""))
     return ", ".join(texts)
 
 
@@ -268,15 +271,16 @@ def run_label(signoff):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: datasheet.py SIGNOFF_FOLDER CORE_FOLDER DECISION_FOLDER OUT_FOLDER",
+    if len(argv) not in (4, 5):
+        print("usage: datasheet.py SIGNOFF_FOLDER CORE_FOLDER DECISION_FOLDER OUT_FOLDER [RUN]",
               file=sys.stderr)
         return 1
-    signoff, core, decision, out = (Path(arg) for arg in argv)
+    signoff, core, decision, out = (Path(arg) for arg in argv[:4])
     try:
-        label = run_label(signoff)
+        label = argv[4] if len(argv) == 5 else run_label(signoff)
         write_results(out / "datasheet.md",
                       [("signoff/tekflash.toml", signoff), ("signoff/tf_core.toml", core)],
+                      label if len(argv) == 5 else
                       f"{label} and signoff run signoff/tf_core.toml ({core})")
         trip_points(signoff, out, label)
         decision_time(decision, out, f"signoff sim signoff/tekflash.toml decision --at "

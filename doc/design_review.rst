@@ -68,7 +68,7 @@ A second reading of the plan raised four cases. The table below gives each with 
    * - C1
      - Offset, decision, hysteresis and test-mode rows must be judged on the extracted core, not on the schematic with estimated loads.
      - Holds.
-     - Built. tf_core is listed with its layout key, so every bench that holds it simulates the extracted netlist. In the sign-off run the offset rows are met there, and the decision, hysteresis and test-mode rows are open at ss_cold (listed, design failure notes, section 14).
+     - Built. tf_core is listed with its layout key, so every bench that holds it simulates the extracted netlist. The channel-and-spine drawing left the decision, hysteresis and test-mode rows open at ss_cold (design failure notes, section 14). The compact drawing of the slices meets them at every corner in the sign-off run (design failure notes, section 15).
    * - C2
      - A 150 mV change between two samples of one phase dumps the sampled gate charge on the bus, which a bench at fixed levels never sees.
      - Held for the sampled-gate SA1 (30.7 mV at tt, 22.1 mV at ss_cold, 43.3 mV at ff_hot).
