@@ -77,16 +77,20 @@ include benches/cosim.mk
 # Layout
 # ----------------------------------------------------------------------------
 
-KLAYOUT      := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT      := env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT_FILES := $(wildcard cells/*.spice)
+
+# The sign-off's fault copies redraw the core side by side, and IHP's PCells
+# are drawn by one KLayout at a time, so every drawing takes this lock first.
+PCELL_LOCK   := $(or $(TMPDIR),/tmp)/tekflash-pcells.lock
 
 layout: build/layout/tf_core.gds
 
 build/layout/tf_core.gds: layout/tf_core.py $(LAYOUT_FILES)
-	$(KLAYOUT) -r layout/tf_core.py
+	flock $(PCELL_LOCK) $(KLAYOUT) -r layout/tf_core.py
 
 layout-picture: build/layout/tf_core.gds
-	$(KLAYOUT) -r layout/render.py
+	flock $(PCELL_LOCK) $(KLAYOUT) -r layout/render.py
 
 # ----------------------------------------------------------------------------
 # CI

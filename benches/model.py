@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from tekflash import extract, model  # noqa: E402
-from testpath import (REFERENCE_R, VRB_LEVEL, VRT_LEVEL, BenchError, Trip,  # noqa: E402
+from testpath import (REFERENCE_R, VRB_LEVEL, VRT_LEVEL, BenchError, NoTrip, Trip,  # noqa: E402
                       check_output, core_path, environment, includes, measure_trip,
                       printed, run_spice, test_path)
 
@@ -38,9 +38,9 @@ WIDE          = ((25e-3, 30e-3), (24, 16))
 
 NOISE_DECK    = ROOT / "benches" / "noise.sp"
 
-# A slice with no trip point in the wide bracket is stuck. The bench then
-# prints the bracket as its error, as the hysteresis bench does, so that the
-# row fails on a figure.
+# A slice with no trip point in the wide bracket, or whose reference sample
+# answers against it, is stuck. The bench then prints the bracket as its
+# error, as the hysteresis bench does, so that the row fails on a figure.
 STUCK_MV      = 50.0
 
 
@@ -117,9 +117,7 @@ def bisect(settings, name, fixture, phase, centre, plan, direction):
                     direction=direction, sections=sections, resolution=RESOLUTION)
         try:
             return measure_trip(settings, trip)
-        except BenchError as error:
-            if "no trip point" not in str(error):
-                raise
+        except NoTrip as error:
             if sections == WIDE[1]:
                 raise Stuck(str(error)) from None
             print(f"{name}: {error}, widening", file=sys.stderr)

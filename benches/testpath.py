@@ -46,6 +46,10 @@ class BenchError(Exception):
     pass
 
 
+class NoTrip(BenchError):
+    """The slice does not follow its input across the bracket."""
+
+
 # ============================================================================
 # Run folder and tools
 # ============================================================================
@@ -357,8 +361,8 @@ def decide(settings, trip, round_number, trials):
     decisions = []
     for sample, level in zip(samples, trials):
         if table.bit(output, edge(sample, offset) + DECIDE_READ) != expected:
-            raise BenchError(f"{trip.name}: reference sample {lift * 1e3:+.0f} mV from "
-                             f"the centre before {level:.6f} V answered {1 - expected}")
+            raise NoTrip(f"{trip.name}: reference sample {lift * 1e3:+.0f} mV from "
+                         f"the centre before {level:.6f} V answered {1 - expected}")
         # A trial within a few uV of the trip point can leave the latch
         # unresolved at the read. It is kept out of the bracket, which then
         # rests on the nearest clean decisions either side.
@@ -377,8 +381,8 @@ def measure_trip(settings, trip):
         print(f"trip_{trip.name}_{round_number} {ordered[0][0]:.7f} V down: {pattern}",
               file=sys.stderr)
         if round_number == 0 and (pattern[0] != "0" or pattern[-1] != "1"):
-            raise BenchError(f"{trip.name}: no trip point between "
-                             f"{low:.6f} V and {high:.6f} V")
+            raise NoTrip(f"{trip.name}: no trip point between "
+                         f"{low:.6f} V and {high:.6f} V")
 
         # A decision against its neighbours widens the bracket to span the
         # first 1 and the last 0.

@@ -5,7 +5,7 @@ tekflash design review
 1. Findings on the plan
 =======================
 
-The plan was read by reviewers with no part in it, who worked concrete cases through it and reported only faults they could show. The table below holds each finding of the first reading, its failing case, its severity, the fix taken into the design, and the run that covers it. The status says whether that run has been made on the current design. Figures named "sign-off run" come from `signoff run signoff/tekflash.toml` on this revision, with tf_core extracted. The first-reading fixes that belonged to the sampled-gate SA1 were withdrawn with it (finding R8).
+The plan was read by reviewers with no part in it, who worked concrete cases through it and reported only faults they could show. The table below holds each finding of the first reading, its failing case, its severity, the fix taken into the design, and the run that covers it. The status says whether that run has been made on the current design. Figures named "sign-off run" come from `signoff run signoff/tekflash.toml` in the CI run of commit 42c88fc, with tf_core extracted from the compact drawing, unless another run is named. The first-reading fixes that belonged to the sampled-gate SA1 were withdrawn with it (finding R8).
 
 .. list-table::
    :header-rows: 1
@@ -25,32 +25,32 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - SA2 fired 100 ps after SA1's clock and decided before SA1 had resolved, so SA2's offset set the slice's.
      - serious
      - tf_done fires SA2 once an SA1 output falls, in one AOI stage.
-     - Decision bench prints SA1's output difference when SA2 fires: at least 820 mV at -40 C and 667 mV at 85 C on the schematic core (`signoff sim signoff/tekflash.toml decision --corner ss_cold`), and at least 936 and 803 mV on the extracted core, whose decision row is open. Offset run with mismatch on SA2 alone, outside CI: 0.013 mV at ss_cold and 0.029 mV at ff_hot over 12 samples, schematic (crossings record, section 7).
+     - Decision bench prints SA1's output difference when SA2 fires: at least 820 mV at -40 C and 667 mV at 85 C on the schematic core (`signoff sim signoff/tekflash.toml decision --corner ss_cold`), and at least 838 and 701 mV on the extracted compact core (`signoff sim signoff/tekflash.toml decision --corner ss_cold --samples 0`). Offset run with mismatch on SA2 alone, outside CI: 0.013 mV at ss_cold and 0.029 mV at ff_hot over 12 samples, schematic (crossings record, section 7).
    * - R3
      - Short input devices add 2.2 mV of dL and dW mismatch to the pair.
      - serious
      - The preamplifier pair has L = 0.5 um, two separate 6 um instances a side for each slice.
-     - Offset bench, 30 samples at each corner: 3.13 mV at tt, 3.03 mV at ss_cold, 3.48 mV at ff_hot in the sign-off run, core extracted, met (the 3 mV stretch row is missed). Doubled-L run, outside CI: with mismatch on the preamplifier pair only, 2.81 mV at L = 0.5 um and 1.96 mV at L = 1.0 um at tt over 12 samples, a ratio of 1.43 against 1.41 for the area term alone, so the length and width term is small (crossings record, section 7).
+     - Offset bench, 30 samples at each corner: 2.95 mV at tt, 2.75 mV at ss_cold, 3.25 mV at ff_hot in the sign-off run, core extracted, met (the 3 mV stretch row is missed at ff_hot). Doubled-L run, outside CI: with mismatch on the preamplifier pair only, 2.81 mV at L = 0.5 um and 1.96 mV at L = 1.0 um at tt over 12 samples, a ratio of 1.43 against 1.41 for the area term alone, so the length and width term is small (crossings record, section 7).
    * - R4
      - The model counted hysteresis twice and held one offset per phase.
      - serious
      - One trip-point definition (after an opposite decision, descending); offset taken at each tap.
-     - Offset, hysteresis and test-mode benches use that definition. The model and its unit test are not built yet (listed).
+     - Offset, hysteresis, test-mode and model benches use that definition. The model bench meets model_agreement with 0.28 mV at tt, 0.34 mV at ss_cold and 0.23 mV at ff_hot in the sign-off run, and the model's unit tests run a synthetic slice in both staircase directions (`python3 -m pytest -q tests`).
    * - R5
      - A 50 ohm reference source moves the end taps by 12 mV.
      - serious
      - Benches drive VRT and VRB through 10 ohm, and the ladder is 2.9 kohm.
-     - The offset bench prints the tap error beside the offset: -0.11 mV at tt in the sign-off run. The ladder .op inside the model bench is not built yet (listed).
+     - The offset bench prints the tap error beside the offset: -0.11 mV at tt in the sign-off run. The model bench takes every tap from the ladder's .op with the 10 ohm sources: at most 0.42 mV of tap error at tt, 0.38 mV at ss_cold and 0.46 mV at ff_hot (model parameters written by the model bench).
    * - R6
      - A fine test-mode sweep of 40 steps would take 40 minutes of one ngspice run.
      - serious
      - Coarse steps of 2 mV, then 0.25 mV steps over 2 mV.
-     - CPU time of each bench at ss_cold, in the README with the wall time of the whole sign-off run on 8 cores. The run on 2 cores is not made yet (listed).
+     - CPU time of each bench at ss_cold, in the datasheet with the wall time of the whole sign-off run on 8 cores and on 2 cores (1 h 58 min on 2 cores, on the channel-and-spine drawing).
    * - R7
      - Two planted faults would pass or crash.
      - serious
      - The hysteresis fault removes an output precharge, the decision fault makes the tail four times narrower, and the decision bench prints the half period when Q never switches.
-     - Both are [[fault]] entries of signoff/tekflash.toml, each tried once on a copy: on a copy with the schematic core, the missing precharge gave 50 mV (the slice stuck) at tt and ss_cold and is caught, while the narrow tail gave 0.896 ns at ss_cold, -40 C, and is not caught, because the clocked tail is off the critical path. On the extracted core both rows already fail at ss_cold, so the fault check cannot use them, and both faults stand in signoff/pending.
+     - Each circuit fault patches the schematic and the layout script, so the fault copy redraws and extracts its own core. The missing precharge leaves the slice stuck, and both the hysteresis row and, entered again against the model bench, model_agreement print 50 mV at every corner: caught. The tail four times narrower gives 0.810 ns at ss_cold, -40 C, and is not caught, because the tail is off the critical path until it is about an eighth of its width (design failure notes, section 16). It stays entered as a listed miss, and a second fault with the tail an eighth of its width gives 0.944 ns and is caught (fault runs of `signoff run signoff/tekflash.toml --only faults`).
 
 2. Cases from the second review
 ===============================
@@ -72,7 +72,7 @@ A second reading of the plan raised four cases. The table below gives each with 
    * - C2
      - A 150 mV change between two samples of one phase dumps the sampled gate charge on the bus, which a bench at fixed levels never sees.
      - Held for the sampled-gate SA1 (30.7 mV at tt, 22.1 mV at ss_cold, 43.3 mV at ff_hot).
-     - The kickback step bench stays, with the project's row kickback_step: 0.69 mV at tt, 0.55 mV at ss_cold, 0.79 mV at ff_hot in the sign-off run, core extracted, met.
+     - The kickback step bench stays, with the project's row kickback_step: 0.80 mV at tt, 0.62 mV at ss_cold, 1.33 mV at ff_hot in the sign-off run, core extracted, met.
    * - C3
      - A coarse sweep of 20 mV misses slices whose offset exceeds 10 mV.
      - Holds for the plan.
@@ -100,7 +100,7 @@ The second revision replaced the sampled-gate SA1 with a cascoded continuous-tim
      - The sampled-gate SA1 gave 17.7 to 39.7 mV of kickback at the PMT pin (30.7 to 43.3 mV with a 150 mV step), against 4 mV.
      - serious
      - A cascoded NMOS preamplifier in each core with its own bias, SA1 a clocked StrongArm on its outputs, the sampling switches removed.
-     - Kickback and kickback step benches at every corner: kickback 0.63 mV at tt, 0.54 mV at ss_cold and 0.79 mV at ff_hot on the extracted core (`signoff sim signoff/tekflash.toml kickback`, one corner at a time), with at most 1.1 fC through the source per edge; kickback step 0.69, 0.55 and 0.79 mV in the sign-off run; both met.
+     - Kickback and kickback step benches at every corner: kickback 0.72 mV at tt, 0.60 mV at ss_cold and 1.32 mV at ff_hot, kickback step 0.80, 0.62 and 1.33 mV, in the sign-off run on the extracted compact core; both met.
    * - R9
      - Cascodes gated from VDD leave under 0.08 V across them in steered cores at ff_hot.
      - serious
@@ -110,7 +110,7 @@ The second revision replaced the sampled-gate SA1 with a cascoded continuous-tim
      - A fine sweep entered from below reads 16 at every level when the slice's hysteresis exceeds its distance to the last coarse level.
      - serious
      - The coarse sweep stops one level after its crossing, one window 5 mV above the crossing follows, then the fine staircase descends.
-     - Testmode bench at every corner (0.41 mV at tt and 0.66 mV at ff_hot on the extracted core in the sign-off run; no figure at ss_cold, where the extracted slice's 8.5 mV hysteresis exceeds the 5 mV return window and the procedure rejects the sweep (listed)). Unit tests of the staircase with a synthetic slice whose 3 mV hysteresis exceeds its 2.1 mV distance to the last coarse level: crossing found (`python3 -m pytest -q tests`).
+     - Testmode bench at every corner: 0.38 mV at tt, 0.35 mV at ss_cold and 0.33 mV at ff_hot on the extracted compact core in the sign-off run. Unit tests of the staircase with a synthetic slice whose 3 mV hysteresis exceeds its 2.1 mV distance to the last coarse level: crossing found (`python3 -m pytest -q tests`).
    * - R11
      - The aperture spread over levels and corners reaches about 140 ps, 21 mV on a 150 mV pulse.
      - serious
@@ -120,12 +120,12 @@ The second revision replaced the sampled-gate SA1 with a cascoded continuous-tim
      - At ss_cold both SA1 outputs pass the completion gate's threshold on their common-mode fall near a zero input.
      - minor
      - The plan's claim was dropped. SA2 is then fired on what SA1 has built.
-     - Decision bench at ss_cold at zero input (`--at overdrive=0`), outside CI: Q never switches within the half period, so 1 ns is printed, and SA1's outputs differ by at least 559 mV at -40 C and 110 mV at 85 C when SA2 fires. At 5 mV: at least 820 mV at -40 C and 667 mV at 85 C on the schematic core (`signoff sim signoff/tekflash.toml decision --corner ss_cold`), and at least 936 and 803 mV on the extracted core, whose decision row is open.
+     - Decision bench at ss_cold at zero input (`--at overdrive=0`), outside CI: Q never switches within the half period, so 1 ns is printed, and SA1's outputs differ by at least 559 mV at -40 C and 110 mV at 85 C when SA2 fires. At 5 mV: at least 820 mV at -40 C and 667 mV at 85 C on the schematic core (`signoff sim signoff/tekflash.toml decision --corner ss_cold`), and at least 838 and 701 mV on the extracted compact core.
    * - R13
      - An SA1 pair at 1 um2 gives 5.5 mV and misses the offset budget.
      - minor
      - SA1's pair is 2.1 um2 a side at L = 0.26 um.
-     - Offset bench, 30 samples at each corner: 3.13 mV at tt, 3.03 mV at ss_cold, 3.48 mV at ff_hot in the sign-off run, core extracted, met (the 3 mV stretch row is missed).
+     - Offset bench, 30 samples at each corner: 2.95 mV at tt, 2.75 mV at ss_cold, 3.25 mV at ff_hot in the sign-off run, core extracted, met (the 3 mV stretch row is missed at ff_hot).
    * - R14
      - 26 coarse and 9 fine windows are 560 periods a slice.
      - minor
@@ -150,17 +150,17 @@ With one output pair shared by the slices, slice B resets on the edge on which s
      - Split at the cascodes, two cascodes share one drain current by their own Vth and beta, which adds 3.4 to 4.7 mV of offset to each slice, with opposite signs.
      - serious
      - The split is made at the pair: two of the four pair instances a side, one cascode a side and two loads feed each slice, on a shared tail.
-     - Offset bench with mismatch on the four cascodes only, 8 samples at tt, outside CI: 0.105 mV sigma. Offset rows: 3.13 mV at tt, 3.03 mV at ss_cold, 3.48 mV at ff_hot in the sign-off run, core extracted, met (the 3 mV stretch row is missed).
+     - Offset bench with mismatch on the four cascodes only, 8 samples at tt, outside CI: 0.105 mV sigma. Offset rows: 2.95 mV at tt, 2.75 mV at ss_cold, 3.25 mV at ff_hot in the sign-off run, core extracted, met (the 3 mV stretch row is missed at ff_hot).
    * - R16
      - VCAS followed VDD about five times more steeply than the node it must hold, leaving the pair 0.09 V at ss_cold on tap 1 (gain 3.33).
      - serious
      - VCAS from two stacked diodes, which hardly follow VDD.
-     - Preamp bench at every corner, with the pair's drain-source voltage: gain 3.57 to 3.97, pair drain-source voltage at least 0.122 V and steered cascode at least 0.181 V at the judged corners (schematic). The crossing at ff, 85 C and 1.08 V: a gain of 1.78 on tap 1, the pair 98 mV into triode (crossings record), listed in signoff/pending.
+     - Preamp bench at every corner, with the pair's drain-source voltage: gain 3.57 to 3.97, pair drain-source voltage at least 0.122 V and steered cascode at least 0.181 V at the judged corners (schematic). The crossing at ff, 85 C and 1.08 V: a gain of 1.78 on tap 1, the pair 98 mV into triode (crossings record, section 6.1). Three attempts reached at best 3.04 there (crossings record, section 6.3), and the case is listed in signoff/pending.
    * - R17
      - A 6 kohm output node carries about twice the common-mode kick, which can take a steered cascode out of saturation at ff_hot.
      - serious
      - None beyond R16. The kick through the preamplifier was measured, and the kickback bench prints the least cascode drain-source voltage during the kicks.
-     - Kickback bench: the pin peak stays within the row (1.87 mV at ff_hot on the schematic core, 0.79 mV extracted), while the steered cascode's drain-source voltage falls to 0.011 V on the schematic core and 0.023 V on the extracted one for about 100 ps after each edge at ff_hot (0.067 V at tt, extracted). The finding holds as a loss of margin, with no row failing.
+     - Kickback bench: the pin peak stays within the row (1.87 mV at ff_hot on the schematic core, 1.32 mV on the extracted compact core in the sign-off run), while the steered cascode's drain-source voltage falls to 0.011 V on the schematic core and 0.023 V on the extracted channel-and-spine drawing for about 100 ps after each edge at ff_hot (0.067 V at tt, extracted). The finding holds as a loss of margin, with no row failing.
    * - R18
      - Each pair's bandwidth at ss_cold conflicts with the load-offset line at 6 kohm.
      - minor
@@ -175,7 +175,7 @@ With one output pair shared by the slices, slice B resets on the edge on which s
      - The trial's decision time, 0.835 ns at -40 C, misses the 0.80 ns aimed at before layout.
      - minor
      - SA2's tail and latch, the RS latch's pull-ups and output stages, the clock buffer and SA1's tail were resized.
-     - Decision bench: 0.820 ns at -40 C and 0.785 ns at 85 C on the schematic core, 20 ps short of the 0.80 ns aim; the extracted row is open (listed).
+     - Decision bench: 0.820 ns at -40 C and 0.785 ns at 85 C on the schematic core, 20 ps short of the 0.80 ns aim; 0.723 ns at -40 C and 0.700 ns at 85 C on the extracted compact core in the sign-off run, met.
    * - R21
      - Four single loads in one row cannot be centred, and the cascode order was unstated.
      - minor

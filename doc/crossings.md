@@ -149,6 +149,36 @@ The kickback bench's cascode_min_v is 0.042 V at ff_hot_low and 0.002 V at ff_ho
 
 The kickback row is still met (2.17 mV at ff_hot_wcs), but the collapse is the largest contributor to it that changes with the corner. The proposed next step is to measure the charge drawn from VPA and VNA at each edge, which the kickback bench does not give because its charge figure is taken at the PMT source. Then the dip can be reduced at its source, for example with a slower SA1 tail edge or a smaller SA1 pair, each paid for in decision time. A capacitor on each preamplifier output would hold the node too, but bandwidth_ghz has only 15% of margin at ff_hot_wcs (1.00 GHz against 0.85 GHz).
 
+### 6.3 Attempts at the gain target
+
+Three changes to the bias and the preamplifier were tried on a copy of the project taken at 21:42 UTC on 2026-12-23 from commit 1dc68b5, and none meets every target. Attempt 3 was run by the preamplifier command of section 2 at every corner. Attempts 1 and 2 were screening runs, in which the decks that this command wrote for the committed design were run again by ngspice with only tf_bias and tf_pre exchanged. The cells of the attempts were not kept in the project.
+
+1. One diode from VCAS to the pair's common source (node s) in place of the two stacked diodes, with XRC at half its length, so that VCAS follows the tap. It moved only 34 mV for 120 mV of tap, because the resistor's current changes the diode's Vgs, and in a steered core it follows the bus.
+2. Sizes only: the pair at twice its width in 3 um fingers (w = 12 um, ng = 4), loads at l = 9 um and the diodes at l = 4 um. About eight other sets of sizes were screened and did worse.
+3. A PMOS source follower of the tap (w = 24 um, l = 0.5 um, ng = 8, gate on INP inside tf_pre) sets VCAS, with the diodes removed, XRC at half its length, the pair as in attempt 2 and the loads at l = 10 um.
+
+The least gain over the taps and the steered cascode's drain-source voltage of each attempt are listed below, against the committed design.
+
+| Corner | Committed | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| tt | 3.73, 0.219 V | 3.64, 0.172 V | 3.67, 0.195 V | 4.05, 0.224 V |
+| ss_cold | 3.87, 0.269 V | 3.72, 0.284 V | 3.78, 0.298 V | 4.19, 0.252 V |
+| ff_hot | 3.57, 0.181 V | **3.48**, **0.091 V** | 3.52, **0.115 V** | 3.86, 0.246 V |
+| ss_hot | **2.45**, 0.259 V | **2.79**, 0.219 V | **2.73**, 0.252 V | **3.05**, 0.244 V |
+| ff_cold | 5.00, 0.189 V | 4.75, **0.138 V** | 4.95, **0.141 V** | 5.42, 0.216 V |
+| ff_hot_low | **1.78**, 0.209 V | **2.85**, **0.110 V** | **2.77**, 0.156 V | **3.04**, 0.185 V |
+| sf_cold | 3.69, 0.257 V | 3.72, 0.256 V | 3.77, 0.275 V | 4.17, 0.253 V |
+| sf_hot | **3.43**, 0.229 V | **3.30**, 0.174 V | **3.36**, 0.187 V | 3.69, 0.325 V |
+| fs_cold | **3.06**, 0.226 V | 4.00, 0.184 V | 4.06, 0.215 V | 4.49, 0.158 V |
+| fs_hot | 3.67, 0.191 V | 3.54, **0.108 V** | 3.57, **0.130 V** | 3.93, 0.218 V |
+| ss_cold_bcs | 3.57, 0.285 V | **3.41**, 0.300 V | **3.49**, 0.314 V | 3.86, 0.272 V |
+| ff_hot_wcs | 3.83, 0.169 V | 3.82, **0.071 V** | 3.83, **0.096 V** | 4.21, 0.222 V |
+| ff_hot_wcs at 1.08 V | **1.65**, 0.205 V | **3.11**, **0.089 V** | **2.99**, **0.136 V** | **3.31**, 0.165 V |
+
+Attempt 3 holds the bandwidth, the cascode and the upper gain bound (5.52 at ff_cold) at every corner, and closes the pair's headroom at tap 1, but its gain stays under 3.5 at the three corners at 1.08 V and 85 C. Those misses are set by the bias, not by headroom. At ss_hot the gain on tap 7, where the pair keeps 49 mV of margin, is 2.88 on the committed design. With the tail at (VDD - Vgs) / R, the saturated gain runs from about 2.9 at 1.08 V and 85 C to about 5.0 at 1.32 V and -40 C, a ratio of 1.75, while the target band of 3.5 to 6 allows 1.71. A screening run of attempt 3 with a constant-gm reference in place of the resistor (PMOS mirror of ratio 4, rppd of 0.5 um by 8 um) gave 3.61 to 5.35 at every corner, but its tail current rose to 390 uA at ff_hot and left the steered cascode 0.066 to 0.127 V at seven corners. Its start-up was not checked. A reference that blends the two currents, with a rise of 15 to 20 % from cold to hot, is the candidate left.
+
+Attempt 3 also changes the architecture, since the follower hangs on the tap and the pair's gate area doubles, and neither its effect on the tap error nor on kickback was measured. No attempt was adopted, so the committed cells and the drawn core are unchanged, and the case stays listed in signoff/pending with the committed figures.
+
 ## 7. Mismatch runs
 
 The runs below use the offset bench with 12 fixed-seed samples (seeds 1 to 12). Mismatch was restricted by adding mm_ok=0 to the kit device instances on a copy of the cells. The kit's cap_cmim accepts mm_ok as an instance parameter, which a small test on the kit's cap_typ_mismatch library confirmed (38.30 fF with mm_ok=0 against 38.23 fF with mm_ok=1 at one seed), so the capacitors were switched off with the other devices. Each run was made by `signoff sim signoff/tekflash.toml offset --corner C -j 1 --samples 12 --out build/signoff/NAME` in its own copy of the project.
@@ -177,4 +207,4 @@ With full mismatch at tt the sigma is 2.22 mV and the mean is -1.16 mV over 12 s
 
 ## 8. Runs not made
 
-The channel, power and testmode benches were not run at the crossings. The kickback bench was run only at ff_hot_low, ff_hot_wcs and the judged ff_hot. The preamplifier, noise and offset benches were also run at the three judged corners for reference, but the decision and hysteresis benches were not. The only run at a supply other than a corner's own is the preamplifier at ff_hot_wcs moved to 1.08 V. No failing case was mended, and every miss of sections 2, 5 and 6 stands as measured.
+The channel, power and testmode benches were not run at the crossings. The kickback bench was run only at ff_hot_low, ff_hot_wcs and the judged ff_hot. The preamplifier, noise and offset benches were also run at the three judged corners for reference, but the decision and hysteresis benches were not. The only run at a supply other than a corner's own is the preamplifier at ff_hot_wcs moved to 1.08 V. No failing case was mended, and every miss of sections 2, 5 and 6 stands as measured. The slice benches were not run with any attempt of section 6.3.

@@ -116,7 +116,7 @@ The corner crossings that the judged corners leave out were run once for each bl
 | ss with bcs passives, -40 C | 0.823 ns | 0.30 mV | 3.57 | |
 | ff with wcs passives, 85 C | 0.332 ns | 0.30 mV | 3.83 | 2.17 mV |
 
-Every crossing meets the decision, hysteresis and kickback rows on the schematic. The preamplifier's gain misses its 3.5 target at four crossings, where the pair runs out of headroom on tap 1, and that case is listed in signoff/pending.
+Every crossing meets the decision, hysteresis and kickback rows on the schematic. The preamplifier's gain misses its 3.5 target at four crossings, where the pair runs out of headroom on tap 1 and the tail current falls with the supply and the temperature. Three attempts at the bias reached at best 3.04 at ff, 85 C and 1.08 V (corner crossings record, section 6.3), and the case is listed in signoff/pending.
 
 ## 5. Aperture delay
 

@@ -104,7 +104,7 @@ The fix of section 14 was drawn as compact slices. SA1, the completion gate, SA2
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| decision, -40 C and 85 C | 0.415 and 0.422 ns | 0.700 and 0.723 ns | 0.273 and 0.289 ns |
+| decision, -40 C and 85 C | 0.415 and 0.422 ns | 0.723 and 0.700 ns | 0.273 and 0.289 ns |
 | hysteresis | 0.54 mV | 0.84 mV | 0.34 mV |
 | core_hysteresis | 0.53 mV | 0.79 mV | 0.35 mV |
 | offset, no mismatch | -0.71 mV | -0.91 mV | -0.43 mV |
@@ -113,3 +113,28 @@ The fix of section 14 was drawn as compact slices. SA1, the completion gate, SA2
 | model | 0.28 mV | 0.34 mV | 0.23 mV |
 
 The hysteresis row at ss_cold is met with 0.16 mV to spare. The systematic offset, under 1 mV at every corner, follows the remaining difference between the two drain straps' neighbours, and a VSS shield either side of the drain straps is the next step.
+
+## 16. Circuit faults on the drawn core
+
+The two circuit faults first patched the schematic alone. The fault copy then simulated an extraction that no longer matched its schematic, so the extracted netlist lost the schematic's net names and the hysteresis and decision decks stopped on their `.nodeset` lines, a crash that is no catch. Each circuit fault now patches the layout script as well and redraws the core, and LVS matches in the copy. The layout script draws one half of a slice and mirrors it, so the missing precharge is drawn by leaving O1N's finger out of the drawn half after the mirrored half has been taken.
+
+With the missing precharge the slice is stuck: the hysteresis bench and the model bench both print their 50 mV bracket at tt (`signoff sim signoff/tekflash.toml hysteresis --corner tt --samples 0` and the same with the model bench, on a copy with the patch applied).
+
+SA1's tail four times too narrow is still not caught on the drawn core. The decision bench at ss_cold (`signoff sim signoff/tekflash.toml decision --corner ss_cold --samples 0`) on copies with each patch applied gave the figures below, against 0.723 ns at -40 C and 0.700 ns at 85 C on the committed core. Every device tried at a quarter of its width costs 75 to 90 ps, so no single device of the decision path turns a fourfold slip into a miss of 0.9 ns. The SA1 tail only limits the decision once it is narrower than the input pair's current needs.
+
+| Patch | -40 C | 85 C |
+|---|---|---|
+| SA1 tail 2 um (a quarter) | 0.810 ns | 0.801 ns |
+| SA1 tail 1.6 um | 0.842 ns | 0.836 ns |
+| SA1 tail 1.2 um | 0.897 ns | 0.895 ns |
+| SA1 tail 1 um (an eighth) | 0.944 ns | 0.944 ns |
+| SA1 tail 0.8 um (a tenth) | 1 ns, Q unresolved at the half period | 1 ns |
+| SA2 tail 1 um (a quarter) | 0.797 ns | 0.770 ns |
+| SA1 input pair at L = 0.5 um | 0.797 ns | 0.790 ns |
+| CK1 driver PMOS 2 um (a quarter) | 0.798 ns | 0.776 ns |
+
+The planned fault stays entered, as a listed miss, and a second fault with the tail an eighth of its width is caught at 0.944 ns. A SA1 latch at L = 0.26 um was also tried, and the layout script refused it because the latch's strips no longer lined up with the PMOS above.
+
+## 17. Preamplifier gain at the crossings
+
+The preamplifier's gain falls under its 3.5 target at four crossings (corner crossings record, section 6.1). Three changes to the bias and the preamplifier were tried on a copy (the same record, section 6.3): a diode from VCAS to the pair's source, sizes alone, and a PMOS follower of the tap setting VCAS. The best reached 3.04 at ff, 85 C and 1.08 V. The cause is the tail current (VDD - Vgs) / R, under which the saturated gain spreads over a ratio of 1.75 from 1.08 V and 85 C to 1.32 V and -40 C, more than the 1.71 that the target band allows. No attempt was adopted, and the case stays listed.
