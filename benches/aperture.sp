@@ -46,14 +46,15 @@ Cqb6  qb6 0 5f
 Cqb7  qb7 0 5f
 
 .save v(src) v(vdd) v(cka) v(xdut.vin) v(xdut.vref1) v(xdut.vref7)
-+ v(xdut.xc1.vpa) v(xdut.xc1.vna) v(xdut.xc7.vpa) v(xdut.xc7.vna) v(xdut.xc1.xa.ck1)
++ v(xdut.xc1.vpa) v(xdut.xc1.vna) v(xdut.xc7.vpa) v(xdut.xc7.vna) v(xdut.xc1.xa_ck1)
 .tran 2p 9n
 
 * The preamplifier output of core k crosses zero when the bus passes its tap,
 * and its lag is taken from the instant the source passes the same tap. The
 * clock path runs from the CKA pin to SA1's tail clock, both at half supply.
 * A negative aperture means the channel decides on what the pin held before
-* the clock edge.
+* the clock edge. SA1's clock is probed by its flat name in the extracted
+* core.
 .control
 run
 meas tran vddv find v(vdd) at=0.5n
@@ -71,7 +72,7 @@ meas tran tbus7 when bus7=0 fall=1 td=4.9n
 meas tran tpre1 when diff1=0 rise=1 td=4.9n
 meas tran tpre7 when diff7=0 rise=1 td=4.9n
 meas tran tpin when v(cka)=$&half rise=1 td=2.5n
-meas tran tck1 when v(xdut.xc1.xa.ck1)=$&half rise=1 td=2.5n
+meas tran tck1 when v(xdut.xc1.xa_ck1)=$&half rise=1 td=2.5n
 let clock_ps = 1e12 * (tck1 - tpin)
 let bus_tap1_ps = 1e12 * (tbus1 - tsrc1)
 let bus_tap7_ps = 1e12 * (tbus7 - tsrc7)

@@ -5,7 +5,6 @@
 
 import concurrent.futures
 import json
-import resource
 import sys
 import time
 from pathlib import Path
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from tekflash import extract, model  # noqa: E402
 from testpath import (REFERENCE_R, VRB_LEVEL, VRT_LEVEL, BenchError, NoTrip, Trip,  # noqa: E402
                       check_output, core_path, environment, includes, measure_trip,
-                      printed, run_spice, test_path)
+                      printed, report_time, run_spice, test_path)
 
 # ============================================================================
 # Bench settings
@@ -225,9 +224,7 @@ def main():
     print(f"ladder_error_max_mv = {max(abs(slice_.ladder_error) for slice_ in slices) * 1e3:.4f}")
     print(f"noise_mv = {noise_v * 1e3:.4f}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"corner {settings['SIGNOFF_CORNER']} cpu_s {usage.ru_utime + usage.ru_stime:.1f} "
-          f"wall_s {time.monotonic() - began:.1f}", file=sys.stderr)
+    report_time(settings, began)
     return 0
 
 

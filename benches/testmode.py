@@ -5,7 +5,6 @@
 
 import argparse
 import concurrent.futures
-import resource
 import subprocess
 import sys
 import time
@@ -16,9 +15,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from tekflash import extract, model  # noqa: E402
-from testpath import (GRID, LEVEL_DELAY, LEVEL_EDGE, MAX_STEP, PERIOD, RAIL_MARGIN,  # noqa: E402
-                      BenchError, Trip, control, edge, environment, halted_at,
-                      measure_trip, pwl, read_table, run_deck, test_path)
+from testpath import (GRID, LEAD_CLOCKS, LEVEL_DELAY, LEVEL_EDGE, MAX_STEP, PERIOD,  # noqa: E402
+                      RAIL_MARGIN, SLICES, BenchError, Trip, control, edge, environment,
+                      measure_trip, pwl, report_time, run_deck, test_path)
 
 # ============================================================================
 # Bench settings
@@ -31,7 +30,6 @@ START_DELAY   = 0.5         # ns after a CKA edge
 WINDOW        = 16
 HALF_BIT      = 3           # COUNT bit that first sets as the count reaches WINDOW / 2
 STEP_CLOCKS   = WINDOW + 2
-LEAD_CLOCKS   = 4
 START_CLOCKS  = 4
 
 BRACKET        = 25e-3
@@ -39,10 +37,7 @@ SECTIONS       = 16         # intervals per bisection run
 RESOLUTION     = 0.02e-3
 MAX_ROUNDS     = 6
 
-SLICES = {
-    "a": {"sel": 0, "offset": 0.0,        "output": "qa"},
-    "b": {"sel": 8, "offset": PERIOD / 2, "output": "qb"},
-}
+SELECT_BASE   = {"a": 0, "b": 8}   # SEL of tap 1, one code a tap above it
 
 
 # ============================================================================
@@ -169,7 +164,7 @@ def count_levels(settings, image, tap, phase, stage, levels, lead=None, halts=Fa
     vectors = ["vdd", "done"] + [f"count{bit}" for bit in range(10)]
     text = (f"tf_seq test-mode staircase, slice {slice_name}, {stage}\n"
             + test_path(settings, staircase(lead, levels, changes), tap)
-            + sequencer(image, slice_["sel"] + tap - 1, tap, rstn, pwl(start_points))
+            + sequencer(image, SELECT_BASE[phase] + tap - 1, tap, rstn, pwl(start_points))
             + control(vectors, stop, *halt_control(stop, halt)))
     table = run_deck(settings["SIGNOFF_DIR"], f"{stage}_{slice_name}", text, vectors,
                      stop, halts)
@@ -292,9 +287,7 @@ def main(argv=None):
                   f"{(read - trip) * 1e3:>13.3f} {(predicted - trip) * 1e3:>14.3f}",
                   file=sys.stderr)
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"corner {settings['SIGNOFF_CORNER']} cpu_s {usage.ru_utime + usage.ru_stime:.1f} "
-          f"wall_s {time.monotonic() - began:.1f}", file=sys.stderr)
+    report_time(settings, began)
     return 0
 
 

@@ -4,8 +4,10 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 # ============================================================================
@@ -76,6 +78,13 @@ def environment(cells):
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD {settings['SIGNOFF_VDD']!r} is not a number") from None
     return settings
+
+
+def report_time(settings, began):
+    """CPU time of every simulation run so far, and the wall time since began."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"corner {settings['SIGNOFF_CORNER']} cpu_s {usage.ru_utime + usage.ru_stime:.1f} "
+          f"wall_s {time.monotonic() - began:.1f}", file=sys.stderr)
 
 
 def includes(settings):

@@ -45,7 +45,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - A fine test-mode sweep of 40 steps would take 40 minutes of one ngspice run.
      - serious
      - Coarse steps of 2 mV, then 0.25 mV steps over 2 mV.
-     - CPU time of each bench at ss_cold, in the datasheet with the wall time of the whole sign-off run on 8 cores and on 2 cores (1 h 58 min on 2 cores, on the channel-and-spine drawing).
+     - CPU time of each bench at ss_cold, in the datasheet with the wall time of the whole sign-off run on 8 cores and on 2 cores. On 2 cores both configurations take 2 h 6 min (`taskset -c 6,7 signoff run -j 2` on e24a2f1), against the 100 minutes of the plan, listed in signoff/pending.
    * - R7
      - Two planted faults would pass or crash.
      - serious
@@ -115,7 +115,7 @@ The second revision replaced the sampled-gate SA1 with a cascoded continuous-tim
      - The aperture spread over levels and corners reaches about 140 ps, 21 mV on a 150 mV pulse.
      - serious
      - The aperture counts the clock path and the preamplifier. One aperture delay in the middle of the range judges every corner.
-     - Aperture bench, a 150 mV/ns edge through mux and preamplifier across taps 1 and 7 at each corner: -235 to -322 ps, every value within 45 ps of -280 ps. Channel rows at every corner with an aperture of -280 ps: worst 1 LSB, no bubble and 73 instants at every corner in the sign-off run, core extracted.
+     - Aperture bench, a 150 mV/ns edge through mux and preamplifier across taps 1 and 7 at each corner: -235 to -322 ps on the schematic core, every value within 45 ps of -280 ps, and -279 to -395 ps on the extracted compact core, within 115 ps (`signoff sim signoff/tekflash.toml aperture --corner C --samples 0`). Channel rows at every corner with an aperture of -280 ps: worst 1 LSB, no bubble and 73 instants at every corner in the sign-off run, core extracted.
    * - R12
      - At ss_cold both SA1 outputs pass the completion gate's threshold on their common-mode fall near a zero input.
      - minor

@@ -103,6 +103,13 @@ class Slice:
 SETTLE = 1
 
 
+def _window(window, clocks):
+    window = extract._check_window(window)
+    if clocks < window:
+        raise ModelError(f"{clocks} clocks a step cannot hold a window of {window}")
+    return window
+
+
 def _step(slice_, level, window, clocks, state):
     after_one = slice_.probability(level, 1)
     after_zero = slice_.probability(level, 0)
@@ -122,10 +129,8 @@ def window_counts(slice_, levels, window, clocks=None, previous=0.0):
     `window` decisions from the second on. `previous` is the probability
     that the decision before the first step was 1.
     """
-    window = extract._check_window(window)
     clocks = window if clocks is None else clocks
-    if clocks < window:
-        raise ModelError(f"{clocks} clocks a step cannot hold a window of {window}")
+    window = _window(window, clocks)
     counts = []
     state = previous
     for level in levels:
@@ -136,9 +141,7 @@ def window_counts(slice_, levels, window, clocks=None, previous=0.0):
 
 def test_threshold(slice_, window=16, clocks=18):
     """Threshold that the tester's staircase reads from this slice."""
-    window = extract._check_window(window)
-    if clocks < window:
-        raise ModelError(f"{clocks} clocks a step cannot hold a window of {window}")
+    window = _window(window, clocks)
     state = 0.0
 
     def measure(level):

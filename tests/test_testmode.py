@@ -1,14 +1,18 @@
 # ============================================================================
-# test_testmode.py  tests of the test-mode bench helpers
+# test_testmode.py  tests of the test-mode bench and its run tables
 # ============================================================================
 
 import importlib.util
 import pathlib
+import sys
 
 import pytest
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import testpath  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("testmode", ROOT / "benches" / "testmode.py")
 testmode = importlib.util.module_from_spec(spec)
@@ -38,12 +42,12 @@ def test_worst_error_needs_matching_slices(thresholds, trips):
 
 
 # ============================================================================
-# Halted runs
+# Halted runs and signal tables
 # ============================================================================
 
 def test_end_time_read_from_log():
     log = "condition met: stop  when time > 2.9e-07\ntestmode_end_s = 2.900123450e-07\n"
-    assert testmode.halted_at(log, "deck") == pytest.approx(290.012345, abs=1e-6)
+    assert testpath.halted_at(log, "deck") == pytest.approx(290.012345, abs=1e-6)
 
 
 @pytest.mark.parametrize("log", [
@@ -54,11 +58,11 @@ def test_end_time_read_from_log():
 ])
 def test_end_time_missing_or_garbled(log):
     with pytest.raises(testmode.BenchError):
-        testmode.halted_at(log, "deck")
+        testpath.halted_at(log, "deck")
 
 
 def test_table_ends_at_halt():
-    table = testmode.read_table(CASES / "testmode_halted.dat", ["vdd", "done"], 0.55)
+    table = testpath.read_table(CASES / "testmode_halted.dat", ["vdd", "done"], 0.55)
     assert table.end == pytest.approx(0.5, abs=1e-9)
     assert table.bit("done", 0.3) == 0
     assert table.bit("done", 0.5) == 1
@@ -68,9 +72,9 @@ def test_table_ends_at_halt():
 
 def test_table_short_of_planned_stop():
     with pytest.raises(testmode.BenchError, match="ends before"):
-        testmode.read_table(CASES / "testmode_halted.dat", ["vdd", "done"], 1.3)
+        testpath.read_table(CASES / "testmode_halted.dat", ["vdd", "done"], 1.3)
 
 
 def test_table_missing():
     with pytest.raises(testmode.BenchError, match="not written"):
-        testmode.read_table(CASES / "no_such_table.dat", ["vdd", "done"], 0.55)
+        testpath.read_table(CASES / "no_such_table.dat", ["vdd", "done"], 0.55)

@@ -120,13 +120,15 @@ Every crossing meets the decision, hysteresis and kickback rows on the schematic
 
 ## 5. Aperture delay
 
-The channel bench judges every corner with one aperture delay of -280 ps, so the code at each clock edge is compared with the PMT source 280 ps before the pin edge. The aperture bench (`signoff sim signoff/tekflash.toml aperture --corner C`, schematic core) gives the clock path less the preamplifier's lag behind the source on a 150 mV/ns edge, for taps 1 and 7, listed below. The range runs from -235 to -322 ps, and -280 ps lies within 45 ps of every value.
+The channel bench judges every corner with one aperture delay of -280 ps, so the code at each clock edge is compared with the PMT source 280 ps before the pin edge. The aperture bench (`signoff sim signoff/tekflash.toml aperture --corner C --samples 0`, extracted core) gives the clock path less the preamplifier's lag behind the source on a 150 mV/ns edge, for taps 1 and 7, listed below.
 
 | Corner | Clock path | Lag at tap 1 | Lag at tap 7 | Aperture at tap 1 | Aperture at tap 7 |
 |---|---|---|---|---|---|
-| tt | 71 ps | 311 ps | 346 ps | -239 ps | -275 ps |
-| ss_cold | 103 ps | 339 ps | 425 ps | -236 ps | -322 ps |
-| ff_hot | 55 ps | 290 ps | 303 ps | -235 ps | -248 ps |
+| tt | 61 ps | 350 ps | 395 ps | -289 ps | -334 ps |
+| ss_cold | 88 ps | 382 ps | 484 ps | -294 ps | -395 ps |
+| ff_hot | 47 ps | 325 ps | 342 ps | -279 ps | -296 ps |
+
+The range runs from -279 to -395 ps, against -235 to -322 ps on the schematic core, because the drawn wiring on the preamplifier outputs adds to their lag. The -280 ps of the judge lies within 115 ps of every value, and the channel rows are met with it at every corner (section 4). The widest spread is at ss_cold, where tap 7 is reached 100 ps later than tap 1.
 
 ## 6. Test mode and extractor
 
@@ -146,6 +148,25 @@ The sequencer's timing is given below in CKA periods. START passes a two-flop sy
 | DONE rises with the last count | j + 3 + W |
 
 SEL and WIN must be held from the START that opens a window until its count has been read, because SEL[3] picks the phase on every counting edge. A START during a count restarts the window, and RSTN must be released with START low, or a window starts by itself two to three clocks later.
+
+`make testmode` runs all fourteen slices through the test mode at one corner (CORNER, tt by default) and bisects each slice's trip point on the same test path, with the model's threshold from the committed parameters beside them. Its record at tt is given below (`make testmode CORNER=tt`, 5121 s of CPU time in 22 min with four ngspice runs in parallel). Each threshold read by the extractor lies within 0.38 mV of the transistors' trip point and within 0.17 mV of the model's threshold.
+
+| Slice | Test mode | Trip point | Model | Test mode less trip | Model less trip |
+|---|---|---|---|---|---|
+| a1 | 0.779625 V | 0.779542 V | 0.779625 V | 0.083 mV | 0.083 mV |
+| b1 | 0.779375 V | 0.779188 V | 0.779228 V | 0.187 mV | 0.039 mV |
+| a2 | 0.759875 V | 0.759579 V | 0.759714 V | 0.296 mV | 0.135 mV |
+| b2 | 0.759375 V | 0.759237 V | 0.759406 V | 0.138 mV | 0.169 mV |
+| a3 | 0.739875 V | 0.739640 V | 0.739889 V | 0.235 mV | 0.249 mV |
+| b3 | 0.739625 V | 0.739298 V | 0.739563 V | 0.327 mV | 0.264 mV |
+| a4 | 0.720125 V | 0.719750 V | 0.720036 V | 0.375 mV | 0.286 mV |
+| b4 | 0.719625 V | 0.719396 V | 0.719667 V | 0.229 mV | 0.271 mV |
+| a5 | 0.700125 V | 0.699908 V | 0.700156 V | 0.217 mV | 0.248 mV |
+| b5 | 0.699875 V | 0.699579 V | 0.699833 V | 0.296 mV | 0.254 mV |
+| a6 | 0.680375 V | 0.680116 V | 0.680250 V | 0.259 mV | 0.134 mV |
+| b6 | 0.679875 V | 0.679786 V | 0.679964 V | 0.089 mV | 0.178 mV |
+| a7 | 0.660375 V | 0.660348 V | 0.660458 V | 0.027 mV | 0.110 mV |
+| b7 | 0.660125 V | 0.660018 V | 0.660107 V | 0.107 mV | 0.089 mV |
 
 ## 7. Model
 
@@ -199,12 +220,30 @@ The plots below are made by `make datasheet` from the sign-off run of the channe
 
 ## 11. Run time
 
-The run times of the sign-off runs are given below. CPU time is user plus system time of every process of the run, as /usr/bin/time reports it. Every ngspice run is one thread, so the CPU time does not depend on the cores given.
+The CPU time of each bench at ss_cold is given below. Each figure comes from one `signoff sim signoff/tekflash.toml BENCH --corner ss_cold --samples 0 -j 1` on commit e24a2f1, timed by /usr/bin/time as user plus system time, with three benches run side by side. Power and the sequencer have their rows at tt and were timed there. The last column gives the runs that one sign-off run makes of the bench.
+
+| Bench | CPU time | Runs in a sign-off run |
+|---|---|---|
+| channel | 487 s | 3 corners |
+| offset, one sample | 42 s | 30 samples at 3 corners |
+| decision, -40 C and 85 C | 33 s | ss_cold |
+| hysteresis | 85 s | 3 corners |
+| kickback | 614 s | 3 corners |
+| kickstep | 603 s | 3 corners |
+| power (tt) | 262 s | tt |
+| noise | 3 s | 3 corners |
+| testmode, four ngspice runs in parallel | 785 s | 3 corners |
+| model, four ngspice runs in parallel | 1024 s | 3 corners |
+| sequencer (tt) | 2 s | one |
+| preamp | 3 s | none, no row reads it |
+| aperture | 109 s | none, no row reads it |
+
+The whole runs are given below. CPU time is user plus system time of every process of the run, as /usr/bin/time reports it. Every ngspice run is one thread, so the CPU time hardly depends on the cores given.
 
 | Run | Cores | Commit | Wall time | CPU time |
 |---|---|---|---|---|
 | `bash .ci/run` in a fresh clone (both configurations, the Python tests and the builds) | 8 | 42c88fc | 42 min 34 s | 16 563 s |
-| `signoff run -j 2 signoff/tekflash.toml`, pinned to two cores | 2 | e3d5568 | 1 h 58 min 34 s | 13 626 s |
-| `signoff run -j 2 signoff/tf_core.toml`, pinned to two cores | 2 | e3d5568 | 3 min 51 s | 332 s |
+| `signoff run -j 2 signoff/tekflash.toml`, pinned to two cores | 2 | e24a2f1 | 2 h 3 min 36 s | 14 375 s |
+| `signoff run -j 2 signoff/tf_core.toml`, pinned to two cores | 2 | e24a2f1 | 2 min 29 s | 225 s |
 
-The 2-core runs were made on an earlier commit, which held the channel-and-spine drawing of the core and the same benches, while other jobs ran on the remaining six cores. The compact drawing carries fewer parasitics but its model and test-mode benches resolve more trials near the trip point, so the 2-core time of the present commit has not been measured. In the CI run the model bench took 1174, 1140 and 1181 s of CPU time at tt, ss_cold and ff_hot (650, 545 and 559 s of wall time, four ngspice runs in parallel), the test-mode bench 929, 901 and 881 s, and the sequencer's flow 84 s of CPU in 139 s. The CI run exceeds the 30 minutes aimed at on 8 cores, mostly through the model bench.
+The 2-core runs were made in a fresh clone with the drawn core and the co-simulation image built beforehand, while other jobs ran on the remaining six cores. Of the channel's run, the rows took 6875 s and the five faults 540 s. Both whole runs miss their budgets: the CI run exceeds the 30 minutes aimed at on 8 cores, and the two runs on 2 cores take 2 h 6 min against 100 minutes. The offset bench's 90 bisections, the model bench and the test-mode bench take more than half of the CPU time, and the case is listed in signoff/pending.

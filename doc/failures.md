@@ -69,6 +69,8 @@ The offset bench lost 7 of 90 runs at ss_cold because the operating point did no
 
 The test-mode bench read each bisection trial 1.5 ns after its clock edge. At ss_cold, a trial within a few microvolts of the trip point leaves SA2 firing late and the RS latch unresolved at that time, and the bench stopped on a level that was no logic level. Trials are now read 1.9 ns after the edge, where the sequencer takes Q, and a trial still unresolved there is kept out of the bracket.
 
+The aperture bench probed SA1's clock by its hierarchical name, which the extracted core no longer has, so it stopped with no vector at every corner once tf_core was simulated extracted. No row reads it, so the sign-off run did not show it, and the datasheet kept the schematic figures until a run of the bench at each corner found it. It now probes the flat name.
+
 ## 10. Sampled-gate SA1 withdrawn
 
 The first cut's SA1 sampled VIN and the tap onto its own gates through 6 um PMOS switches. In the sign-off run of that revision the kickback bench gave 27.2 mV at tt, 17.7 mV at ss_cold and 39.7 mV at ff_hot at the PMT pin, and the kickback step bench 30.7, 22.1 and 43.3 mV, against 4 mV. The three retimings of failure 7 cost more decision time than the slice had. The switches and the sampling clock were removed: each core now has a continuous-time cascoded preamplifier (tf_pre, biased by tf_bias) shared by its slices, SA1 is a clocked StrongArm on the preamplifier outputs, and tf_clkbuf drives only SA1's tail and precharge. The bus and the taps carry only gates that never switch. With the new front end the kickback bench gave 1.02 mV at tt and 1.20 mV at ff_hot (`signoff sim signoff/tekflash.toml kickback`, one corner at a time, no mismatch). The sampled-gate cells remain in the history.
