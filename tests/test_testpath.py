@@ -1,5 +1,5 @@
 # ============================================================================
-# test_testpath.py  tests of the trip-point bisection and stuck slices
+# test_testpath.py  tests of run tables, bisection and stuck slices
 # ============================================================================
 
 import importlib.util
@@ -8,7 +8,8 @@ import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT  = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import testpath  # noqa: E402
@@ -109,3 +110,42 @@ def test_other_bench_error_is_no_stuck_slice(monkeypatch):
     monkeypatch.setattr(model_bench, "measure_trip", measure)
     with pytest.raises(testpath.BenchError, match="ngspice stopped"):
         model_bench.bisect(SETTINGS, "t", None, "a", 0.72, model_bench.DOWN, "down")
+
+
+# ============================================================================
+# Halted runs and signal tables
+# ============================================================================
+
+def test_end_time_read_from_log():
+    log = "condition met: stop  when time > 2.9e-07\ntestmode_end_s = 2.900123450e-07\n"
+    assert testpath.halted_at(log, "deck") == pytest.approx(290.012345, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "testmode_end_s = 2.9e-07\ntestmode_end_s = 3.1e-07\n",
+    "testmode_end_s = 2.9o-07\n",
+    "testmode_end_s 2.9e-07\n",
+])
+def test_end_time_missing_or_garbled(log):
+    with pytest.raises(testpath.BenchError):
+        testpath.halted_at(log, "deck")
+
+
+def test_table_ends_at_halt():
+    table = testpath.read_table(CASES / "testmode_halted.dat", ["vdd", "done"], 0.55)
+    assert table.end == pytest.approx(0.5, abs=1e-9)
+    assert table.bit("done", 0.3) == 0
+    assert table.bit("done", 0.5) == 1
+    with pytest.raises(testpath.BenchError, match="outside the run"):
+        table.at("done", 0.6)
+
+
+def test_table_short_of_planned_stop():
+    with pytest.raises(testpath.BenchError, match="ends before"):
+        testpath.read_table(CASES / "testmode_halted.dat", ["vdd", "done"], 1.3)
+
+
+def test_table_missing():
+    with pytest.raises(testpath.BenchError, match="not written"):
+        testpath.read_table(CASES / "no_such_table.dat", ["vdd", "done"], 0.55)
