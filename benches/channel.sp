@@ -22,7 +22,7 @@ Vsrc  src   0     PWL(
 + 76.5n 0.800 )
 
 .save v(src) v(cka) v(ckb) v(vdd) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
-.tran 5p 80n
+.tran 5p 80n 0 20p
 .control
 set wr_singlescale
 set wr_vecnames

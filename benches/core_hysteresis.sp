@@ -53,7 +53,7 @@ Cqbd  qbd 0 5f
 + v(xdd.xa.xlat.l)=0 v(xdd.xa.xlat.ln)={vdd}
 + v(xdd.xb.xlat.l)=0 v(xdd.xb.xlat.ln)={vdd}
 .save v(qau) v(qad) v(vdd)
-.tran 5p 4.9n
+.tran 5p 4.5n 0 20p
 
 .include benches/hysteresis_bisection.spice
 .end

@@ -11,15 +11,15 @@ let hiu = 0.745
 let lod = 0.695
 let hid = 0.745
 let k = 0
-while k < 16
+while k < 13
   let midu = (lou + hiu) / 2
   let midd = (lod + hid) / 2
   alter vtru dc = $&midu
   alter vtrd dc = $&midd
   run
-  meas tran qu find v(qau) at=4.8n
-  meas tran qd find v(qad) at=4.8n
-  meas tran vdd_now find v(vdd) at=4.8n
+  meas tran qu find v(qau) at=4.4n
+  meas tran qd find v(qad) at=4.4n
+  meas tran vdd_now find v(vdd) at=4.4n
   if qu > vdd_now / 2
     let lou = midu
   else

@@ -8,19 +8,19 @@ tekflash kickback bench
 
 .include benches/channel_fixture.spice
 
-* PMT held at baseline, then each tap level for three periods
+* PMT held at baseline for three periods, then each tap level for two
 Vsrc  src   0     PWL(
-+ 0n 0.800  6n 0.800  6.2n 0.780  12n 0.780
-+ 12.2n 0.760  18n 0.760  18.2n 0.740  24n 0.740
-+ 24.2n 0.720  30n 0.720  30.2n 0.700  36n 0.700
-+ 36.2n 0.680  42n 0.680  42.2n 0.660 )
++ 0n 0.800  6n 0.800  6.2n 0.780  10n 0.780
++ 10.2n 0.760  14n 0.760  14.2n 0.740  18n 0.740
++ 18.2n 0.720  22n 0.720  22.2n 0.700  26n 0.700
++ 26.2n 0.680  30n 0.680  30.2n 0.660 )
 
 .save v(pmt) v(xdut.vin) i(Vsrc)
 + v(xdut.xc2.vpa) v(xdut.xc2.xpre_dpa) v(xdut.xc2.vpb) v(xdut.xc2.xpre_dpb)
 + v(xdut.xc7.vpa) v(xdut.xc7.xpre_dpa) v(xdut.xc7.vpb) v(xdut.xc7.xpre_dpb)
-.tran 2p 48n
+.tran 2p 34n 0 10p
 
-* last two periods of each level, and the charge through the source after each edge
+* last period of each level, and the charge through the source after each edge
 .control
 run
 set wr_singlescale
@@ -33,9 +33,9 @@ foreach level 0 1 2 3 4 5 6 7
   let dc = 0.8 - 0.02 * $level
   let pin_off = abs(v(pmt) - dc)
   let bus_off = abs(v(xdut.vin) - dc)
-  let from = (6 * $level + 3.95) * 1e-9
+  let from = (4 * $level + 3.95) * 1e-9
   let to = from + 2e-9
-  let edge_b = (6 * $level + 4) * 1e-9
+  let edge_b = (4 * $level + 4) * 1e-9
   let after_b = edge_b + 0.5e-9
   let edge_a = edge_b + 1e-9
   let after_a = edge_a + 0.5e-9

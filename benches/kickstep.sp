@@ -24,7 +24,7 @@ XSTPLOAD qa1s qa2s qa3s qa4s qa5s qa6s qa7s qb1s qb2s qb3s qb4s qb5s qb6s qb7s c
 Vsrc  src   0     PWL(0 0.800 5.3n 0.800 6.3n 0.650 11.3n 0.650 12.3n 0.800)
 
 .save v(pmt) v(pmts)
-.tran 2p 16n
+.tran 2p 16n 0 10p
 
 * clocked pin less the reference pin, from the first step to the end
 .meas tran kick_step_mv max par('1e3*abs(v(pmt)-v(pmts))') from=5n to=16n

@@ -3,7 +3,6 @@
 # model.py  channel model from block runs, against the test path
 # ============================================================================
 
-import concurrent.futures
 import json
 import sys
 import time
@@ -24,16 +23,15 @@ from testpath import (REFERENCE_R, VRB_LEVEL, VRT_LEVEL, BenchError, NoTrip, Tri
 
 CELLS         = ("tf_ladder", "tf_inmux", "tf_core", "tf_bias", "tf_pre", "tf_slice", "tf_sa1")
 JUDGED_TAPS   = (1, 4, 7)
-WORKERS       = 4
 PARAMETERS    = "model_parameters.json"
 
-# Bisections: volts below and above the centre, and intervals in the first
-# and later runs. A run that finds no trip point moves on to the wide bracket.
+# Bisections: volts below and above the centre. A run that finds no trip
+# point moves on to the wide bracket.
 RESOLUTION    = 0.1e-3
-DOWN          = ((6e-3, 6e-3), (11, 11))        # about the tap
-UP            = ((1e-3, 5e-3), (8, 8))          # about the descending trip
-PATH          = ((2e-3, 2e-3), (7, 6))          # about the model's trip
-WIDE          = ((25e-3, 30e-3), (24, 16))
+DOWN          = (3e-3, 3e-3)          # about the tap
+UP            = (0.5e-3, 2.5e-3)      # about the descending trip
+PATH          = (2e-3, 2e-3)          # about the model's trip
+WIDE          = (25e-3, 30e-3)
 
 NOISE_DECK    = ROOT / "benches" / "noise.sp"
 
@@ -109,15 +107,15 @@ def noise(settings):
 # Trip points
 # ============================================================================
 
-def bisect(settings, name, fixture, phase, centre, plan, direction):
+def bisect(settings, name, fixture, phase, centre, bracket, direction):
     """Trip point within the planned bracket, or else within the wide one."""
-    for (below, above), sections in (plan, WIDE):
+    for below, above in (bracket, WIDE):
         trip = Trip(name, fixture, phase, centre, centre - below, centre + above,
-                    direction=direction, sections=sections, resolution=RESOLUTION)
+                    direction=direction, resolution=RESOLUTION)
         try:
             return measure_trip(settings, trip)
         except NoTrip as error:
-            if sections == WIDE[1]:
+            if (below, above) == WIDE:
                 raise Stuck(str(error)) from None
             print(f"{name}: {error}, widening", file=sys.stderr)
             name += "_wide"
@@ -150,16 +148,6 @@ def path_trip(settings, tap, phase, predicted):
 # Main
 # ============================================================================
 
-def gather(jobs):
-    # Runs not started yet are dropped once one job fails.
-    try:
-        return {key: job.result() for key, job in jobs.items()}
-    except BaseException:
-        for job in jobs.values():
-            job.cancel()
-        raise
-
-
 def build_channel(settings, taps, noise_v, trips):
     slices = []
     for (tap, phase), (down, up) in sorted(trips.items()):
@@ -180,10 +168,7 @@ def main():
         taps = ladder(settings)
         noise_v = noise(settings)
         keys = [(tap, phase) for tap in range(1, model.TAPS + 1) for phase in model.PHASES]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = {key: pool.submit(core_trips, settings, key[0], key[1], *taps[key[0]])
-                    for key in keys}
-            trips = gather(jobs)
+        trips = {key: core_trips(settings, key[0], key[1], *taps[key[0]]) for key in keys}
 
         channel = build_channel(settings, taps, noise_v, trips)
         parameters = channel.parameters("benches/model.py, the model bench of "
@@ -192,11 +177,8 @@ def main():
 
         judged = [(tap, phase) for tap in JUDGED_TAPS for phase in model.PHASES]
         predicted = {key: model.test_threshold(channel.slice(*key)) for key in judged}
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = {key: pool.submit(path_trip, settings, key[0], key[1],
-                                     channel.slice(*key).trip(0))
+        measured = {key: path_trip(settings, key[0], key[1], channel.slice(*key).trip(0))
                     for key in judged}
-            measured = gather(jobs)
     except Stuck as error:
         print(f"model: {error}, so the slice is stuck", file=sys.stderr)
         print(f"error_mv = {STUCK_MV:.4f}")

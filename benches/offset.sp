@@ -39,19 +39,19 @@ Cqb   qb 0 5f
 .nodeset v(xdut.xa.xlat.l)=0 v(xdut.xa.xlat.ln)={vdd}
 + v(xdut.xb.xlat.l)=0 v(xdut.xb.xlat.ln)={vdd}
 .save v(qa) v(t4) v(vdd)
-.tran 5p 4.9n
+.tran 5p 4.5n 0 20p
 
 * bisection: Q of the second decision is 1 when the trial level is below the trip point
 .control
 let lo = 0.695
 let hi = 0.745
 let k = 0
-while k < 13
+while k < 10
   let mid = (lo + hi) / 2
   alter vtri dc = $&mid
   run
-  meas tran qend find v(qa) at=4.8n
-  meas tran vdd_now find v(vdd) at=4.8n
+  meas tran qend find v(qa) at=4.4n
+  meas tran vdd_now find v(vdd) at=4.4n
   if qend > vdd_now / 2
     let lo = mid
   else
@@ -59,7 +59,7 @@ while k < 13
   end
   let k = k + 1
 end
-meas tran tap find v(t4) at=4.8n
+meas tran tap find v(t4) at=4.4n
 let vos_mv = 1e3 * ((lo + hi) / 2 - 0.72)
 let tap_error_mv = 1e3 * (tap - 0.72)
 print vos_mv tap_error_mv

@@ -13,7 +13,7 @@ tekflash power bench
 Vsrc  src   0     0.800
 
 .save v(vdd) i(Vdd) v(vrt) i(Vrt) v(vrb) i(Vrb)
-.tran 5p 44n
+.tran 5p 44n 0 20p
 
 * 20 periods after start-up, as delivered at the pins
 .meas tran p_vdd avg par('-v(vdd)*i(Vdd)') from=4n to=44n

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import concurrent.futures
 import subprocess
 import sys
 import time
@@ -33,9 +32,7 @@ STEP_CLOCKS   = WINDOW + 2
 START_CLOCKS  = 4
 
 BRACKET        = 25e-3
-SECTIONS       = 16         # intervals per bisection run
 RESOLUTION     = 0.02e-3
-MAX_ROUNDS     = 6
 
 SELECT_BASE   = {"a": 0, "b": 8}   # SEL of tap 1, one code a tap above it
 
@@ -66,7 +63,7 @@ def staircase(lead, levels, changes):
     for level, change in zip(levels, changes):
         points.append((change, points[-1][1]))
         points.append((change + LEVEL_EDGE, f"{level:.7f}"))
-    return pwl(points)
+    return f"vtest  test_source 0 pwl({pwl(points)})"
 
 
 def halt_control(stop, halt):
@@ -223,7 +220,7 @@ def slice_trip(settings, tap, phase):
         return test_path(settings, source, tap)
 
     trip = Trip(f"{phase}{tap}", fixture, phase, centre, centre - BRACKET, centre + BRACKET,
-                sections=(SECTIONS,), resolution=RESOLUTION, rounds=MAX_ROUNDS)
+                resolution=RESOLUTION)
     return measure_trip(settings, trip)
 
 
@@ -242,7 +239,6 @@ def arguments(argv):
     parser.add_argument("--taps", default=",".join(str(tap) for tap in TAPS),
                         help="taps to sweep, as 1,4,7")
     parser.add_argument("--model", help="model parameters of the same corner, printed beside")
-    parser.add_argument("--workers", type=int, default=4)
     args = parser.parse_args(argv)
     try:
         args.taps = sorted({int(tap) for tap in args.taps.split(",")})
@@ -261,12 +257,8 @@ def main(argv=None):
         channel = model.Channel.load(args.model) if args.model else None
         settings = environment(("tf_inmux", "tf_ladder", "tf_core"))
         image = build_image(settings["SIGNOFF_DIR"])
-        with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
-            thresholds = {key: pool.submit(measure_threshold, settings, image, *key)
-                          for key in keys}
-            trips = {key: pool.submit(slice_trip, settings, *key) for key in keys}
-            thresholds = {key: job.result() for key, job in thresholds.items()}
-            trips = {key: job.result() for key, job in trips.items()}
+        thresholds = {key: measure_threshold(settings, image, *key) for key in keys}
+        trips = {key: slice_trip(settings, *key) for key in keys}
     except (BenchError, extract.ExtractionError, model.ModelError, OSError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 # testpath.py  decks and trip-point bisection on the test path
 # ============================================================================
 
+import math
 import os
 import re
 import resource
@@ -31,6 +32,7 @@ DECIDE_READ   = 1.9         # ns after the own edge, where the sequencer would t
 MAX_STEP      = "20p"
 OPTIONS       = "method=gear reltol=1e-4"
 LEAD_CLOCKS   = 4
+TRIP_LEAD     = 1           # clocks before a bisection's first reference sample
 
 REFERENCE_LIFT = 50e-3      # previous sample away from the tap for a trip trial
 RAIL_MARGIN    = 0.1        # fraction of vdd a logic level may sit off its rail
@@ -241,7 +243,7 @@ vvdd   vdd 0 {{vdd}}
 vvss   vss 0 0
 
 * tester
-vtest  test_source 0 pwl({test_source})
+{test_source}
 rtest  test_source test {SOURCE_R}
 vpmt   pmt_source 0 {PMT_LEVEL}
 rpmt   pmt_source pmt {SOURCE_R}
@@ -270,7 +272,7 @@ vvdd   vdd 0 {{vdd}}
 vvss   vss 0 0
 
 * tester through one mux gate
-vtest  test_source 0 pwl({test_source})
+{test_source}
 rtest  test_source test {SOURCE_R}
 rmux   test vin {MUX_R}
 {clocks()}
@@ -317,15 +319,19 @@ wrdata @TABLE@ {names}
 # ============================================================================
 
 class Trip:
-    """One bisection of a slice's trip point.
+    """One bisection of a slice's trip point, run in one transient.
 
-    direction "down" puts every trial after a sample REFERENCE_LIFT above
-    the centre, so the slice's previous decision is 0. "up" puts it as far
-    below, so the previous decision is 1.
+    Every step is a reference sample REFERENCE_LIFT from the centre, then a
+    trial sample that halves the bracket. Direction "down" puts the
+    reference above the centre, so the previous decision is 0; "up" puts it
+    below, so it is 1. A bracket that ends at one of its first ends with
+    every answer alike holds no trip point.
     """
 
     def __init__(self, name, fixture, slice_name, centre, low, high, direction="down",
-                 sections=(16,), resolution=0.02e-3, rounds=6):
+                 resolution=0.02e-3):
+        if not low < high:
+            raise BenchError(f"{name}: bracket {low} to {high} V is empty")
         self.name = name
         self.fixture = fixture
         self.slice_name = slice_name
@@ -333,80 +339,169 @@ class Trip:
         self.low = low
         self.high = high
         self.direction = direction
-        self.sections = sections
         self.resolution = resolution
-        self.rounds = rounds
 
-    def sections_of(self, round_number):
-        return self.sections[min(round_number, len(self.sections) - 1)]
+    @property
+    def steps(self):
+        return max(1, math.ceil(math.log2((self.high - self.low) / self.resolution)))
+
+    @property
+    def lift(self):
+        return REFERENCE_LIFT if self.direction == "down" else -REFERENCE_LIFT
+
+    @property
+    def expected(self):
+        return 0 if self.direction == "down" else 1
 
 
-def decide(settings, trip, round_number, trials):
-    slice_ = SLICES[trip.slice_name]
-    offset = slice_["offset"]
-    output = slice_["output"]
-    lift = REFERENCE_LIFT if trip.direction == "down" else -REFERENCE_LIFT
-    reference = trip.centre + lift
-    expected = 0 if trip.direction == "down" else 1
+def trip_reads(trip):
+    """Times of the reference and trial reads of the first step, and the stop."""
+    offset = SLICES[trip.slice_name]["offset"]
+    reference = edge(TRIP_LEAD, offset) + DECIDE_READ
+    stop = reference + (2 * trip.steps - 1) * PERIOD + 2 * GRID
+    return reference, stop
 
-    # Each trial takes two own-phase samples: the reference level, then the
-    # trial level.
-    samples = [LEAD_CLOCKS + 2 * index for index in range(len(trials))]
-    points = [(0.0, f"{reference:.7f}")]
-    for sample, level in zip(samples, trials):
-        change = edge(sample, offset) + LEVEL_DELAY
-        points += [(change, f"{reference:.7f}"), (change + LEVEL_EDGE, f"{level:.7f}"),
-                   (change + PERIOD, f"{level:.7f}"),
-                   (change + PERIOD + LEVEL_EDGE, f"{reference:.7f}")]
-    stop = edge(samples[-1] + 2, offset) + 2 * GRID
 
-    vectors = ["vdd", output]
-    text = (f"tf_core trip-point bisection, {trip.name}, run {round_number}\n"
-            + trip.fixture(settings, pwl(points))
-            + control(vectors, stop))
-    table = run_deck(settings["SIGNOFF_DIR"], f"trip_{trip.name}_{round_number}",
-                     text, vectors, stop)
+def trip_source(trip):
+    # The trial level is held as its distance from the centre, because the
+    # control language passes numbers on with six digits.
+    offset = SLICES[trip.slice_name]["offset"]
+    points = [(0.0, 0)]
+    for step in range(trip.steps):
+        change = edge(TRIP_LEAD + 2 * step, offset) + LEVEL_DELAY
+        points += [(change, 0), (change + LEVEL_EDGE, 1),
+                   (change + PERIOD, 1), (change + PERIOD + LEVEL_EDGE, 0)]
+    base = trip.centre + trip.lift
+    first = (trip.low + trip.high) / 2 - trip.centre
+    return (f"vwindow trial_window 0 pwl({pwl(points)})\n"
+            f"vtrial  trial_offset 0 {first:.9f}\n"
+            f"btest   test_source 0 v = {base:.7f} + v(trial_window) * "
+            f"(v(trial_offset) - ({trip.lift:.4f}))")
 
-    decisions = []
-    for sample, level in zip(samples, trials):
-        if table.bit(output, edge(sample, offset) + DECIDE_READ) != expected:
-            raise NoTrip(f"{trip.name}: reference sample {lift * 1e3:+.0f} mV from "
-                         f"the centre before {level:.6f} V answered {1 - expected}")
+
+def trip_control(trip):
+    output = SLICES[trip.slice_name]["output"]
+    first_read, stop = trip_reads(trip)
+    against = "reference > rail / 2" if trip.expected == 0 else "reference < rail / 2"
+    return f"""
+.options {OPTIONS}
+
+.control
+set num_threads=1
+save v(vdd) v({output})
+let low = {trip.low - trip.centre:.9f}
+let high = {trip.high - trip.centre:.9f}
+let level = (low + high) / 2
+let quit = 0
+let step = 0
+while step < {trip.steps}
+  let read_at = {first_read:.4f}e-9 + step * {2 * PERIOD:.4f}e-9
+  delete all
+  stop when time > $&read_at
+  if step = 0
+    tran {GRID}n {stop:.4f}n 0 {MAX_STEP}
+  else
+    resume
+  end
+  let last = length(time) - 1
+  let rail = v(vdd)[last]
+  let reference = v({output})[last]
+  let read_at = read_at + {PERIOD:.4f}e-9
+  delete all
+  stop when time > $&read_at
+  resume
+  let last = length(time) - 1
+  let trial = v({output})[last]
+  let answer = 0
+  if trial > rail / 2
+    let answer = 1
+  end
+  echo trip_step $&step $&rail $&reference $&trial $&answer
+  if {against}
+    let quit = 1
+  end
+  if answer = 1
+    let low = level
+  else
+    let high = level
+  end
+  let level = (low + high) / 2
+  alter vtrial dc = $&level
+  let step = step + 1
+  if quit = 1
+    let step = {trip.steps}
+  end
+end
+echo trip_end
+.endc
+.end
+"""
+
+
+STEP_LINE = re.compile(r"^trip_step (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
+
+
+def trip_steps_read(output, name):
+    """Steps printed by a bisection run: rail, reference and trial level, answer."""
+    if len(re.findall(r"^trip_end\s*$", output, re.MULTILINE)) != 1:
+        raise BenchError(f"{name}: the bisection did not finish")
+    steps = []
+    for number, match in enumerate(STEP_LINE.finditer(output)):
+        try:
+            index = int(float(match.group(1)))
+            rail, reference, trial, answer = (float(field) for field in match.groups()[1:])
+        except ValueError:
+            raise BenchError(f"{name}: step line {match.group(0)!r} unparsed") from None
+        if index != number or answer not in (0, 1):
+            raise BenchError(f"{name}: step line {match.group(0)!r} out of order")
+        steps.append((rail, reference, trial, int(answer)))
+    if not steps:
+        raise BenchError(f"{name}: no bisection step printed")
+    return steps
+
+
+def logic_level(level, rail, what):
+    if level > (1 - RAIL_MARGIN) * rail:
+        return 1
+    if level < RAIL_MARGIN * rail:
+        return 0
+    raise BenchError(f"{what}: {level:.3f} V is no logic level")
+
+
+def replay(trip, steps):
+    """Trip point from the answers of one bisection run."""
+    low, high = trip.low, trip.high
+    for number, (rail, reference, trial, answer) in enumerate(steps):
+        level = (low + high) / 2
+        if logic_level(reference, rail, f"{trip.name} reference {number}") != trip.expected:
+            raise NoTrip(f"{trip.name}: reference sample {trip.lift * 1e3:+.0f} mV from "
+                         f"the centre before {level:.6f} V answered {1 - trip.expected}")
+
         # A trial within a few uV of the trip point can leave the latch
-        # unresolved at the read. It is kept out of the bracket, which then
-        # rests on the nearest clean decisions either side.
-        decisions.append(table.bit_or_none(output, edge(sample + 1, offset) + DECIDE_READ))
-    return decisions
+        # unresolved at the read; its answer is taken at half the rail.
+        if answer != (1 if trial > rail / 2 else 0):
+            raise BenchError(f"{trip.name}: answer {answer} of step {number} against "
+                             f"its level {trial:.4f} V")
+        if answer:
+            low = level
+        else:
+            high = level
+    if len(steps) != trip.steps:
+        raise BenchError(f"{trip.name}: {len(steps)} bisection steps printed, "
+                         f"expected {trip.steps}")
+    pattern = "".join(str(step[3]) for step in steps)
+    print(f"trip_{trip.name} {low:.7f} to {high:.7f} V {pattern}", file=sys.stderr)
+    if pattern in ("0" * len(steps), "1" * len(steps)):
+        raise NoTrip(f"{trip.name}: no trip point between "
+                     f"{trip.low:.6f} V and {trip.high:.6f} V")
+    return (low + high) / 2
 
 
 def measure_trip(settings, trip):
-    low, high = trip.low, trip.high
-    count = trip.sections_of(0)
-    trials = [high - index * (high - low) / count for index in range(count + 1)]
-    for round_number in range(trip.rounds):
-        decisions = decide(settings, trip, round_number, trials)
-        ordered = sorted(zip(trials, decisions), reverse=True)
-        pattern = "".join("x" if decision is None else str(decision) for _, decision in ordered)
-        print(f"trip_{trip.name}_{round_number} {ordered[0][0]:.7f} V down: {pattern}",
-              file=sys.stderr)
-        if round_number == 0 and (pattern[0] != "0" or pattern[-1] != "1"):
-            raise NoTrip(f"{trip.name}: no trip point between "
-                         f"{low:.6f} V and {high:.6f} V")
-
-        # A decision against its neighbours widens the bracket to span the
-        # first 1 and the last 0.
-        levels = [level for level, _ in ordered]
-        first_one = pattern.find("1") if "1" in pattern else len(levels)
-        last_zero = pattern.rfind("0")
-        zeros_above = [index for index in range(first_one) if pattern[index] == "0"]
-        ones_below = [index for index in range(last_zero + 1, len(levels)) if pattern[index] == "1"]
-        if zeros_above:
-            high = min(high, levels[zeros_above[-1]])
-        if ones_below:
-            low = max(low, levels[ones_below[0]])
-        if high - low <= trip.resolution:
-            return (high + low) / 2
-        count = trip.sections_of(round_number + 1)
-        trials = [high - index * (high - low) / count for index in range(1, count)]
-    raise BenchError(f"{trip.name}: bracket still {(high - low) * 1e3:.4f} mV "
-                     f"after {trip.rounds} runs")
+    name = f"trip_{trip.name}"
+    text = (f"tf_core trip-point bisection, {trip.name}\n"
+            + trip.fixture(settings, trip_source(trip))
+            + trip_control(trip))
+    output = run_spice(settings["SIGNOFF_DIR"], name, text)
+    check_output(output, f"{name}.cir", settings["SIGNOFF_DIR"] / f"{name}.log")
+    return replay(trip, trip_steps_read(output, f"{name}.cir"))

@@ -157,12 +157,13 @@ def kickback(signoff, out, label):
     columns = table(signoff / "spec" / "kickback" / "tt" / "kickback.txt")
     time = columns["time"] * 1e9
     pmt = columns["v(pmt)"]
-    levels = 0.8 - 0.02 * np.clip(np.floor((time - 6.0) / 6.0) + 1, 0, 7)
+    # baseline until 6 ns, then each level for two periods (4 ns)
+    levels = 0.8 - 0.02 * np.clip(np.floor((time - 2.0) / 4.0), 0, 7)
     # The 0.5 ns after each level step is left out, where the source itself moves.
-    offset = np.where((time > 6.0) & ((time - 6.0) % 6.0 < 0.5), np.nan, (pmt - levels) * 1e3)
+    offset = np.where((time > 6.0) & ((time - 6.0) % 4.0 < 0.5), np.nan, (pmt - levels) * 1e3)
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
     axes.plot(time, offset, linewidth=0.7)
-    axes.set_xlim(2, 48)
+    axes.set_xlim(2, 34)
     axes.set_ylim(-4, 4)
     axes.set_xlabel("time, ns")
     axes.set_ylabel("PMT pin less its level, mV")

@@ -23,25 +23,27 @@ SETTINGS = {"SIGNOFF_DIR": pathlib.Path("unused")}
 
 def trip(centre=0.72, below=6e-3, above=6e-3, direction="down"):
     return testpath.Trip("t", None, "a", centre, centre - below, centre + above,
-                         direction=direction, sections=(11, 11), resolution=0.1e-3)
+                         direction=direction, resolution=0.1e-3)
 
 
-def slice_at(level_v):
-    """A slice that answers 1 below its trip level and 0 above it."""
-    def decide(settings, trip, round_number, trials):
-        return [1 if level < level_v else 0 for level in trials]
-    return decide
+def run_of(test, level_v, rail=1.2, reference=None):
+    """Step lines of a bisection on a slice that answers 1 below level_v."""
+    reference = test.expected if reference is None else reference
+    low, high = test.low, test.high
+    lines = []
+    for number in range(test.steps):
+        level = (low + high) / 2
+        answer = 1 if level < level_v else 0
+        lines.append(f"trip_step {number} {rail} {reference * rail} {answer * rail} {answer}")
+        if answer:
+            low = level
+        else:
+            high = level
+    return "\n".join(lines) + "\ntrip_end\n"
 
 
-class Table:
-    def __init__(self, answer):
-        self.answer = answer
-
-    def bit(self, output, time):
-        return self.answer
-
-    def bit_or_none(self, output, time):
-        return self.answer
+def replayed(test, output):
+    return testpath.replay(test, testpath.trip_steps_read(output, "deck"))
 
 
 # ============================================================================
@@ -49,27 +51,68 @@ class Table:
 # ============================================================================
 
 @pytest.mark.parametrize("level", [0.7234, 0.7171])
-def test_trip_found_at_known_level(monkeypatch, level):
-    monkeypatch.setattr(testpath, "decide", slice_at(level))
-    assert testpath.measure_trip(SETTINGS, trip()) == pytest.approx(level, abs=0.1e-3)
+@pytest.mark.parametrize("direction", ["down", "up"])
+def test_trip_found_at_known_level(level, direction):
+    test = trip(direction=direction)
+    assert replayed(test, run_of(test, level)) == pytest.approx(level, abs=0.1e-3)
 
 
-@pytest.mark.parametrize("level", [0.70, 0.74])
-def test_no_crossing_in_bracket(monkeypatch, level):
-    monkeypatch.setattr(testpath, "decide", slice_at(level))
-    with pytest.raises(testpath.NoTrip, match="no trip point"):
-        testpath.measure_trip(SETTINGS, trip())
+def test_steps_halve_the_bracket_to_the_resolution():
+    assert trip().steps == 7
+    assert trip(below=1e-3, above=1e-3).steps == 5
 
 
-def test_reference_sample_against(monkeypatch):
-    # a descending trial expects 0 after the reference sample above the centre
-    monkeypatch.setattr(testpath, "run_deck", lambda *args, **kwargs: Table(1))
-    monkeypatch.setattr(testpath, "pwl", lambda points: "")
-    monkeypatch.setattr(testpath, "control", lambda vectors, stop: "")
+@pytest.mark.parametrize("level", [0.70, 0.74, 0.71399, 0.72601])
+def test_no_crossing_in_bracket(level):
     test = trip()
-    test.fixture = lambda settings, source: ""
+    with pytest.raises(testpath.NoTrip, match="no trip point"):
+        replayed(test, run_of(test, level))
+
+
+@pytest.mark.parametrize("direction", ["down", "up"])
+def test_reference_sample_against(direction):
+    test = trip(direction=direction)
     with pytest.raises(testpath.NoTrip, match="reference sample"):
-        testpath.decide(SETTINGS, test, 0, [0.72, 0.71])
+        replayed(test, run_of(test, 0.7212, reference=1 - test.expected))
+
+
+def test_reference_sample_no_logic_level():
+    test = trip()
+    output = run_of(test, 0.7212).replace("trip_step 3 1.2 0.0", "trip_step 3 1.2 0.6")
+    with pytest.raises(testpath.BenchError, match="no logic level"):
+        replayed(test, output)
+
+
+def test_answer_against_its_level():
+    test = trip()
+    output = run_of(test, 0.7212).replace("trip_step 0 1.2 0.0 1.2 1", "trip_step 0 1.2 0.0 1.2 0")
+    with pytest.raises(testpath.BenchError, match="against its level"):
+        replayed(test, output)
+
+
+def test_run_cut_short():
+    test = trip()
+    lines = run_of(test, 0.7212).splitlines()
+    output = "\n".join(lines[:-3] + lines[-1:]) + "\n"
+    with pytest.raises(testpath.BenchError, match="steps printed"):
+        replayed(test, output)
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "trip_step 0 1.2 0.0 0.0 0\n",
+    "trip_step 0 1.2 0.0 0.0 0\ntrip_step 2 1.2 0.0 1.2 1\ntrip_end\n",
+    "trip_step 0 1.2 O.0 0.0 0\ntrip_end\n",
+    "trip_end\n",
+])
+def test_steps_missing_or_garbled(output):
+    with pytest.raises(testpath.BenchError):
+        testpath.trip_steps_read(output, "deck")
+
+
+def test_empty_bracket():
+    with pytest.raises(testpath.BenchError, match="empty"):
+        trip(below=-1e-3, above=-1e-3)
 
 
 # ============================================================================
