@@ -10,8 +10,8 @@ tekflash aperture bench
 Vdd   vdd   0     {vdd}
 Vrt   vrts  0     0.800
 Vrb   vrbs  0     0.640
-Rrt   vrts  vrt   10
-Rrb   vrbs  vrb   10
+Rrt   vrts  vrt   1
+Rrb   vrbs  vrb   1
 
 * clocks
 Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)

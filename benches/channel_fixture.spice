@@ -34,8 +34,8 @@ CQB7  QB7  0  5f
 Vdd   vdd   0     {vdd}
 Vrt   vrts  0     0.800
 Vrb   vrbs  0     0.640
-Rrt   vrts  vrt   10
-Rrb   vrbs  vrb   10
+Rrt   vrts  vrt   1
+Rrb   vrbs  vrb   1
 
 * clocks, 500 MHz, complementary, 50 ohm with 50 ps edges
 Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)

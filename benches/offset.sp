@@ -9,8 +9,8 @@ tekflash offset bench
 Vdd   vdd   0     {vdd}
 Vrt   vrts  0     0.800
 Vrb   vrbs  0     0.640
-Rrt   vrts  vrt   10
-Rrb   vrbs  vrb   10
+Rrt   vrts  vrt   1
+Rrb   vrbs  vrb   1
 XLAD  vrt vrb t1 t2 t3 t4 t5 t6 t7 0 tf_ladder
 XWT   t4 0 cparasitic c=20f
 

@@ -18,7 +18,7 @@ from pathlib import Path
 PMT_LEVEL     = 0.80
 VRT_LEVEL     = 0.800
 VRB_LEVEL     = 0.640
-REFERENCE_R   = 10          # ohm, each reference source
+REFERENCE_R   = 1           # ohm, each reference source, route included
 SOURCE_R      = 50          # ohm, tester and PMT sources
 MUX_R         = 200         # ohm, a mux gate at the baseline, for decks without tf_inmux
 

@@ -4,14 +4,14 @@
 .subckt tf_ladder VRT VRB VREF1 VREF2 VREF3 VREF4 VREF5 VREF6 VREF7 VSS
 
 * eight equal segments, 20 mV each
-XR1   VRT   VREF1 VSS  rppd w=2.0u l=2.5u   $ ~360 ohm a segment, 2.9 kohm in all: 0.6 mV end-tap error from 10 ohm references
-XR2   VREF1 VREF2 VSS  rppd w=2.0u l=2.5u
-XR3   VREF2 VREF3 VSS  rppd w=2.0u l=2.5u
-XR4   VREF3 VREF4 VSS  rppd w=2.0u l=2.5u
-XR5   VREF4 VREF5 VSS  rppd w=2.0u l=2.5u
-XR6   VREF5 VREF6 VSS  rppd w=2.0u l=2.5u
-XR7   VREF6 VREF7 VSS  rppd w=2.0u l=2.5u
-XR8   VREF7 VRB   VSS  rppd w=2.0u l=2.5u
+XR1   VRT   VREF1 VSS  rppd w=12u l=1.5u    $ 38 ohm (41.5 at wcs): the taps forget the preamplifiers' charge within a period
+XR2   VREF1 VREF2 VSS  rppd w=12u l=1.5u 
+XR3   VREF2 VREF3 VSS  rppd w=12u l=1.5u 
+XR4   VREF3 VREF4 VSS  rppd w=12u l=1.5u 
+XR5   VREF4 VREF5 VSS  rppd w=12u l=1.5u 
+XR6   VREF5 VREF6 VSS  rppd w=12u l=1.5u 
+XR7   VREF6 VREF7 VSS  rppd w=12u l=1.5u 
+XR8   VREF7 VRB   VSS  rppd w=12u l=1.5u 
 
 * tap decoupling
 XC1   VREF1 VSS  cap_cmim w=18.5u l=18.5u   $ 0.51 pF holds the tap against switch injection from both slices
