@@ -45,7 +45,7 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
      - A fine test-mode sweep of 40 steps would take 40 minutes of one ngspice run.
      - serious
      - Coarse steps of 2 mV, then 0.25 mV steps over 2 mV.
-     - CPU time of each bench at ss_cold, in the datasheet with the wall time of the whole sign-off run on 8 cores and on 2 cores. On 2 cores both configurations take 2 h 6 min (`taskset -c 6,7 signoff run -j 2` on e24a2f1), against the 100 minutes of the plan, listed in signoff/pending.
+     - CPU time of each bench at ss_cold, in the datasheet with the wall time of the whole sign-off run on 8 cores and on 2 cores. On 2 cores the whole CI run, both configurations with their faults and the Python tests, takes 69 min 32 s and 8080 s of CPU (`bash .ci/run` pinned to two cores in a fresh clone of 29308f5), within the 100 minutes of the plan.
    * - R7
      - Two planted faults would pass or crash.
      - serious

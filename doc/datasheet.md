@@ -220,30 +220,29 @@ The plots below are made by `make datasheet` from the sign-off run of the channe
 
 ## 11. Run time
 
-The CPU time of each bench at ss_cold is given below. Each figure comes from one `signoff sim signoff/tekflash.toml BENCH --corner ss_cold --samples 0 -j 1` on commit e24a2f1, timed by /usr/bin/time as user plus system time, with three benches run side by side. Power and the sequencer have their rows at tt and were timed there. The last column gives the runs that one sign-off run makes of the bench.
+Each bench's time is given below. The figures come from the run folders of one `bash .ci/run` in a fresh clone of commit 29308f5 with an empty HOME, pinned to two cores (`taskset -c 6,7`), as the time between a run's deck and its log. signoff ran two simulations side by side on the two cores and every ngspice run is one thread, so each figure is close to the run's CPU time. The last column gives the runs that one sign-off run makes of the bench.
 
-| Bench | CPU time | Runs in a sign-off run |
-|---|---|---|
-| channel | 487 s | 3 corners |
-| offset, one sample | 42 s | 30 samples at 3 corners |
-| decision, -40 C and 85 C | 33 s | ss_cold |
-| hysteresis | 85 s | 3 corners |
-| kickback | 614 s | 3 corners |
-| kickstep | 603 s | 3 corners |
-| power (tt) | 262 s | tt |
-| noise | 3 s | 3 corners |
-| testmode, four ngspice runs in parallel | 785 s | 3 corners |
-| model, four ngspice runs in parallel | 1024 s | 3 corners |
-| sequencer (tt) | 2 s | one |
-| preamp | 3 s | none, no row reads it |
-| aperture | 109 s | none, no row reads it |
+| Bench | tt | ss_cold | ff_hot | Runs in a sign-off run |
+|---|---|---|---|---|
+| channel | 388 s | 389 s | 371 s | 3 corners |
+| offset, one sample | 17 s | 15 s | 20 s | 30 samples at 3 corners |
+| decision, -40 C and 85 C | | 21 and 17 s | | ss_cold |
+| hysteresis | 47 s | 44 s | 49 s | 3 corners |
+| kickback | 178 s | 182 s | 221 s | 3 corners |
+| kickstep | 253 s | 226 s | 210 s | 3 corners |
+| power | 183 s | | | tt |
+| noise | 1 s | 2 s | 1 s | 3 corners |
+| testmode | 808 s | 781 s | 703 s | 3 corners |
+| model | 315 s | 317 s | 324 s | 3 corners |
+| sequencer | 1 s | | | one |
+| flow | 74 s | | | one |
+| five faults | | | | 132 s in all |
 
-The whole runs are given below. CPU time is user plus system time of every process of the run, as /usr/bin/time reports it. Every ngspice run is one thread, so the CPU time hardly depends on the cores given.
+The whole runs are given below. CPU time is user plus system time of every process of the run, as /usr/bin/time reports it.
 
 | Run | Cores | Commit | Wall time | CPU time |
 |---|---|---|---|---|
 | `bash .ci/run` in a fresh clone (both configurations, the Python tests and the builds) | 8 | 42c88fc | 42 min 34 s | 16 563 s |
-| `signoff run -j 2 signoff/tekflash.toml`, pinned to two cores | 2 | e24a2f1 | 2 h 3 min 36 s | 14 375 s |
-| `signoff run -j 2 signoff/tf_core.toml`, pinned to two cores | 2 | e24a2f1 | 2 min 29 s | 225 s |
+| `bash .ci/run` in a fresh clone with an empty HOME, pinned to two cores | 2 | 29308f5 | 69 min 32 s | 8080 s |
 
-The 2-core runs were made in a fresh clone with the drawn core and the co-simulation image built beforehand, while other jobs ran on the remaining six cores. Of the channel's run, the rows took 6875 s and the five faults 540 s. Both whole runs miss their budgets: the CI run exceeds the 30 minutes aimed at on 8 cores, and the two runs on 2 cores take 2 h 6 min against 100 minutes. The offset bench's 90 bisections, the model bench and the test-mode bench take more than half of the CPU time, and the case is listed in signoff/pending.
+The 2-core run was made while other simulations ran on the remaining six cores. It holds both configurations, the five faults, the Python tests and the builds, and takes 69 min 32 s against the 100 minutes that leave margin under CI's 120-minute limit. Each trip-point bisection runs as one transient that stops at each read, alters the trial level and resumes, every command bench runs its simulations one after another from a bracket of a few mV, and each transient holds only the periods that its figure needs. The 8-core figure is from before these changes.
