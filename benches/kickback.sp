@@ -15,9 +15,13 @@ Vsrc  src   0     PWL(
 + 18.2n 0.720  22n 0.720  22.2n 0.700  26n 0.700
 + 26.2n 0.680  30n 0.680  30.2n 0.660 )
 
-.save v(pmt) v(xdut.vin) i(Vsrc)
+.save v(pmt) v(xdut.vin) i(Vsrc) v(xdut.vref1) v(xdut.vref4) v(xdut.vref7)
 + v(xdut.xc2.vpa) v(xdut.xc2.xpre_dpa) v(xdut.xc2.vpb) v(xdut.xc2.xpre_dpb)
 + v(xdut.xc7.vpa) v(xdut.xc7.xpre_dpa) v(xdut.xc7.vpb) v(xdut.xc7.xpre_dpb)
+
+* KLU gives the same figures here in two thirds of the time. It is kept out
+* of decks with .noise, where it fails.
+.options klu
 .tran 2p 34n 0 10p
 
 * last period of each level, and the charge through the source after each edge
@@ -29,6 +33,9 @@ wrdata kickback.txt v(pmt) v(xdut.vin)
 let kick = 0
 let bus = 0
 let charge = 0
+let tap1_peak = 0
+let tap4_peak = 0
+let tap7_peak = 0
 foreach level 0 1 2 3 4 5 6 7
   let dc = 0.8 - 0.02 * $level
   let pin_off = abs(v(pmt) - dc)
@@ -46,7 +53,24 @@ foreach level 0 1 2 3 4 5 6 7
   let kick = max(kick, kpin)
   let bus = max(bus, kbus)
   let charge = max(charge, max(abs(qa), abs(qb)))
+
+  * each tap against its own mean over the same period
+  meas tran mean1 avg v(xdut.vref1) from=$&from to=$&to
+  meas tran mean4 avg v(xdut.vref4) from=$&from to=$&to
+  meas tran mean7 avg v(xdut.vref7) from=$&from to=$&to
+  let off1 = abs(v(xdut.vref1) - mean1)
+  let off4 = abs(v(xdut.vref4) - mean4)
+  let off7 = abs(v(xdut.vref7) - mean7)
+  meas tran peak1 max off1 from=$&from to=$&to
+  meas tran peak4 max off4 from=$&from to=$&to
+  meas tran peak7 max off7 from=$&from to=$&to
+  let tap1_peak = max(tap1_peak, peak1)
+  let tap4_peak = max(tap4_peak, peak4)
+  let tap7_peak = max(tap7_peak, peak7)
 end
+let tap1_kick_mv = 1e3 * tap1_peak
+let tap4_kick_mv = 1e3 * tap4_peak
+let tap7_kick_mv = 1e3 * tap7_peak
 let kick_mv = 1e3 * kick
 let bus_mv = 1e3 * bus
 let bus_charge_fc = 1e15 * charge
@@ -63,6 +87,6 @@ meas tran least_2b min vds_2b from=2n to=6n
 meas tran least_7a min vds_7a from=2n to=6n
 meas tran least_7b min vds_7b from=2n to=6n
 let cascode_min_v = min(min(least_2a, least_2b), min(least_7a, least_7b))
-print kick_mv bus_mv bus_charge_fc cascode_min_v
+print kick_mv bus_mv bus_charge_fc cascode_min_v tap1_kick_mv tap4_kick_mv tap7_kick_mv
 .endc
 .end

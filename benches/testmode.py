@@ -31,8 +31,13 @@ HALF_BIT      = 3           # COUNT bit that first sets as the count reaches WIN
 STEP_CLOCKS   = WINDOW + 2
 START_CLOCKS  = 4
 
-BRACKET        = 25e-3
+BRACKET        = 8e-3
 RESOLUTION     = 0.02e-3
+
+# The benches run without mismatch, so every trip point lies within a few mV
+# of its tap. The coarse staircase starts 8 mV above the tap, where a device
+# on the tester starts 25 mV above it to cover a 3-sigma offset.
+COARSE_SPAN    = 8e-3
 
 SELECT_BASE   = {"a": 0, "b": 8}   # SEL of tap 1, one code a tap above it
 
@@ -189,7 +194,7 @@ def count_levels(settings, image, tap, phase, stage, levels, lead=None, halts=Fa
 
 def measure_threshold(settings, image, tap, phase):
     slice_name = f"{phase}{tap}"
-    coarse = extract.coarse_levels(model.ideal_tap(tap))
+    coarse = extract.coarse_levels(model.ideal_tap(tap), half_span=COARSE_SPAN)
     coarse_counts = count_levels(settings, image, tap, phase, "coarse", coarse, halts=True)
     report_counts(slice_name, "coarse", coarse, coarse_counts)
 
