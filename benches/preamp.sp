@@ -1,6 +1,6 @@
 tekflash preamplifier bench
 * ============================================================================
-* preamp.sp  preamplifier gain, bandwidth and cascode headroom
+* preamp.sp  preamplifier gain, bandwidth, headroom and saturation
 * ============================================================================
 .include cells/tf_slice.spice
 
@@ -74,6 +74,69 @@ foreach level 0.76 0.66
   let cascode_vds_v = min(cascode_vds_v, min(v(vpa) - v(xpre.dpa), v(vpb) - v(xpre.dpb)))
   destroy
 end
+
+* tail current and cascode gate at tap 4
+setplot const
+let tail_ua = 0
+let vcas_v = 0
+alter vtap dc = 0.72
+alter vin dc = 0.72
+op
+let tail_ua = 1e6 * @n.xpre.xmt.nsg13_lv_nmos[ids]
+let vcas_v = v(vcas)
+destroy
+
+* tail and pair headroom with the bus at both ends of its range on taps 1 and 7
+* Each saturation voltage is the model's own vdss, and a margin under zero is
+* triode. Every figure starts at a failing value until its .op overwrites it.
+setplot const
+compose tap_levels values 0.78 0.78 0.66 0.66
+compose bus_levels values 0.64 0.80 0.64 0.80
+let tail_margin_v = -1
+let pair_margin_v = -1
+let k = 0
+foreach case t1_b64 t1_b80 t7_b64 t7_b80
+  foreach device tail a_tap a_bus b_tap b_bus
+    let {$device}_vds_$case = -1
+    let {$device}_vdsat_$case = 1
+  end
+end
+let tail_worst = 10
+let pair_worst = 10
+foreach case t1_b64 t1_b80 t7_b64 t7_b80
+  let tap_level = tap_levels[k]
+  let bus_level = bus_levels[k]
+  alter vtap dc = $&tap_level
+  alter vin dc = $&bus_level
+  op
+  let tail_vds_$case    = v(xpre.s)
+  let tail_vdsat_$case  = @n.xpre.xmt.nsg13_lv_nmos[vdss]
+  let a_tap_vds_$case   = v(xpre.dna) - v(xpre.s)
+  let a_tap_vdsat_$case = @n.xpre.xmpa1.nsg13_lv_nmos[vdss]
+  let a_bus_vds_$case   = v(xpre.dpa) - v(xpre.s)
+  let a_bus_vdsat_$case = @n.xpre.xmna1.nsg13_lv_nmos[vdss]
+  let b_tap_vds_$case   = v(xpre.dnb) - v(xpre.s)
+  let b_tap_vdsat_$case = @n.xpre.xmpb1.nsg13_lv_nmos[vdss]
+  let b_bus_vds_$case   = v(xpre.dpb) - v(xpre.s)
+  let b_bus_vdsat_$case = @n.xpre.xmnb1.nsg13_lv_nmos[vdss]
+  let tail_worst = min(tail_worst, tail_vds_$case - tail_vdsat_$case)
+  foreach device a_tap a_bus b_tap b_bus
+    let pair_worst = min(pair_worst, {$device}_vds_$case - {$device}_vdsat_$case)
+  end
+  destroy
+  let k = k + 1
+end
+if k = 4
+  let tail_margin_v = tail_worst
+  let pair_margin_v = pair_worst
+end
+
 print gain_min gain_max bandwidth_ghz decided_ghz out_min out_max pair_vds_v cascode_vds_v
+print tail_ua vcas_v tail_margin_v pair_margin_v
+foreach case t1_b64 t1_b80 t7_b64 t7_b80
+  foreach device tail a_tap a_bus b_tap b_bus
+    print {$device}_vds_$case {$device}_vdsat_$case
+  end
+end
 .endc
 .end

@@ -4,9 +4,9 @@
 .subckt tf_bias VDD VBN VCAS VSS
 
 * tail reference, (VDD - Vgs) / R
-XRB1  VDD  rb   VSS  rppd w=0.5u l=26u                  $ 27 kohm in all: 25 uA at tt, 200 uA in the tail
-XRB2  rb   VBN  VSS  rppd w=0.5u l=26u
-XMD   VBN  VBN  VSS  VSS  sg13_lv_nmos w=2u l=1u ng=1   $ one finger of the tail's eight, so the ratio is exact
+XRB1  VDD  rb   VSS  rppd w=0.5u l=29.6u                $ 24 uA at tt, 190 uA in the tail
+XRB2  rb   VBN  VSS  rppd w=0.5u l=29.6u
+XMD   VBN  VBN  VSS  VSS  sg13_lv_nmos w=4u l=1u ng=2   $ two fingers of the tail's sixteen, so the ratio is exact
 
 * cascode gate, two stacked diodes
 * The pair's source sits near the tap less its Vgs, so the cascode gate should

@@ -36,7 +36,7 @@ XRPB2 rpb   OUTPB VSS rppd w=1u l=11.8u
 XRNB1 VDD   rnb  VSS  rppd w=1u l=11.8u
 XRNB2 rnb   OUTNB VSS rppd w=1u l=11.8u
 
-* tail, eight fingers of the bias diode
-XMT   s     VBN  VSS  VSS  sg13_lv_nmos w=16u l=1u ng=8
+* tail, sixteen fingers of the bias diode's two
+XMT   s     VBN  VSS  VSS  sg13_lv_nmos w=32u l=1u ng=16  $ half the current a finger: Vdsat 0.25 V at ff_hot under the 0.29 V on tap 7
 
 .ends tf_pre
