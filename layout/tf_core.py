@@ -37,7 +37,7 @@ MIRROR_GAP  = 6.0             # between a preamplifier output's spines for the t
 # so that both nets carry the same extracted capacitance. The kick that SA1
 # puts on the preamplifier outputs is common mode only if both outputs load it
 # equally; 1.7 fF of imbalance there gave 2.5 mV of systematic offset.
-BALANCE = {"VPA": 8.3, "VPB": 13.8}
+BALANCE = {"VPA": 6.4, "VPB": 14.3}
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
@@ -237,14 +237,16 @@ def ports(side):
 
 def rows():
     # load segments D PA NA PB NB NB PB NA PA D, so each slice's pair shares one centroid
+    # Each slice's output-side segments sit on its own side of the row, so its output
+    # tracks never run under the other slice's; only the middle nodes cross the row.
     def load(phase, letter, segment):
         middle = f"r{letter.lower()}{phase.lower()}"
         end = "VDD" if segment == 1 else f"VP{phase}" if letter == "P" else f"VN{phase}"
         return resistor(f"pre.XR{letter}{phase}{segment}", f"{end} {middle}")
 
     loads = [resistor("pre.XRPA1", "VSS VSS")]
-    loads += [load(phase, letter, 1) for phase, letter in ("AP", "AN", "BP", "BN")]
-    loads += [load(phase, letter, 2) for phase, letter in ("BN", "BP", "AN", "AP")]
+    loads += [load("A", "P", 2), load("A", "N", 2), load("B", "P", 1), load("B", "N", 1)]
+    loads += [load("B", "N", 2), load("B", "P", 2), load("A", "N", 1), load("A", "P", 1)]
     loads += [resistor("pre.XRPA1", "VSS VSS")]
 
     return [
