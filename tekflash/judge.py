@@ -1,5 +1,5 @@
 # ============================================================================
-# judge.py  channel bench thermometer code judge
+# judge.py  channel bench code judge and aperture error
 # ============================================================================
 
 import argparse
@@ -11,6 +11,7 @@ import numpy as np
 
 SLICES  = 7
 PHASES  = ("a", "b")
+TAPS    = (1, 4, 7)      # measured by the aperture bench
 COLUMNS = (("time", "src", "cka", "ckb", "vdd")
            + tuple(f"q{phase}{slice_}" for phase in PHASES
                    for slice_ in range(1, SLICES + 1)))
@@ -197,6 +198,37 @@ def judge(table, vrt, vrb, aperture, start=0.0, stop=None):
 
 
 # ============================================================================
+# Aperture
+# ============================================================================
+
+def aperture_error(table, aperture_ps):
+    """Largest distance, ps, of the aperture bench's taps from the judge's aperture."""
+    aperture_ps = _finite("aperture", aperture_ps)
+    if not hasattr(table, "items"):
+        raise JudgeError("table must map column names to values")
+    columns = {_bare_name(name): values for name, values in table.items()}
+
+    names = [f"aperture_tap{tap}_ps" for tap in TAPS]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise JudgeError(f"table lacks column(s) {', '.join(missing)}")
+    unknown = sorted(set(columns) - set(names))
+    if unknown:
+        raise JudgeError(f"table holds unknown column(s) {', '.join(unknown)}")
+
+    distances = []
+    for name in names:
+        try:
+            values = np.asarray(columns[name], dtype=float).ravel()
+        except (TypeError, ValueError):
+            raise JudgeError(f"column {name} is not numeric") from None
+        if values.size != 1:
+            raise JudgeError(f"column {name} holds {values.size} values, not one")
+        distances.append(abs(_finite(name, values[0]) - aperture_ps))
+    return max(distances)
+
+
+# ============================================================================
 # Command line
 # ============================================================================
 
@@ -209,25 +241,44 @@ class _Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = _Parser(prog="tekflash.judge",
-                     description="Judge the thermometer codes of a channel bench table.")
-    parser.add_argument("table", help="wrdata table of the channel bench")
-    parser.add_argument("--vrt", type=float, required=True, help="top reference, V")
-    parser.add_argument("--vrb", type=float, required=True, help="bottom reference, V")
+                     description="Judge the thermometer codes of a channel bench table, "
+                                 "or the aperture bench's taps against the same aperture.")
+    parser.add_argument("table", nargs="?", help="wrdata table of the channel bench")
+    parser.add_argument("--apertures", metavar="TABLE",
+                        help="aperture bench's tap apertures in ps, judged in place of a channel table")
+    parser.add_argument("--vrt", type=float, help="top reference, V")
+    parser.add_argument("--vrb", type=float, help="bottom reference, V")
     parser.add_argument("--aperture-ps", type=float, required=True,
                         help="clock edge to sampling instant, ps")
-    parser.add_argument("--start-ns", type=float, default=0.0,
-                        help="first clock edge judged, ns")
+    parser.add_argument("--start-ns", type=float, help="first clock edge judged, ns")
     parser.add_argument("--stop-ns", type=float, help="last clock edge judged, ns")
     args = parser.parse_args(argv)
 
+    channel = {"table": args.table, "--vrt": args.vrt, "--vrb": args.vrb,
+               "--start-ns": args.start_ns, "--stop-ns": args.stop_ns}
+    if args.apertures is not None:
+        given = [name for name, value in channel.items() if value is not None]
+        if given:
+            parser.error(f"--apertures takes none of {', '.join(given)}")
+    else:
+        missing = [name for name in ("table", "--vrt", "--vrb") if channel[name] is None]
+        if missing:
+            parser.error(f"the following arguments are required: {', '.join(missing)}")
+
     try:
-        figures = judge(read_table(args.table), args.vrt, args.vrb,
-                        args.aperture_ps * 1e-12, args.start_ns * 1e-9,
-                        None if args.stop_ns is None else args.stop_ns * 1e-9)
+        if args.apertures is not None:
+            error_ps = aperture_error(read_table(args.apertures), args.aperture_ps)
+        else:
+            figures = judge(read_table(args.table), args.vrt, args.vrb,
+                            args.aperture_ps * 1e-12, (args.start_ns or 0.0) * 1e-9,
+                            None if args.stop_ns is None else args.stop_ns * 1e-9)
     except JudgeError as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
 
+    if args.apertures is not None:
+        print(f"aperture_error_ps = {error_ps:.2f}")
+        return 0
     print(f"code_error_lsb = {figures['code_error_lsb']}")
     print(f"bubbles = {figures['bubbles']}")
     print(f"instants = {figures['instants']}")

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from tekflash.judge import JudgeError, judge, main, read_table
+from tekflash.judge import JudgeError, aperture_error, judge, main, read_table
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -489,3 +489,100 @@ def test_module_runs_from_project_root(table_file):
     assert bad.returncode == 1
     assert bad.stdout == ""
     assert "non-numeric" in bad.stderr
+
+
+# ============================================================================
+# Aperture error
+# ============================================================================
+
+APERTURES = {"aperture_tap1_ps": [-300.0], "aperture_tap4_ps": [-318.0],
+             "aperture_tap7_ps": [-344.0]}
+
+
+def write_apertures(path, table):
+    names = list(table)
+    lines = [" ".join(names), " ".join(str(table[name][0]) for name in names)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("aperture, error", [
+    (-322.0, 22.0),    # tap 1 and tap 7 equally far
+    (-330.0, 30.0),    # tap 1 the farthest
+    (-310.0, 34.0),    # tap 7 the farthest
+    (-318.0, 26.0),
+    (318.0, 662.0),    # sign of the judge's aperture
+])
+def test_aperture_error_known_answers(aperture, error):
+    assert aperture_error(APERTURES, aperture) == pytest.approx(error)
+
+
+def test_aperture_error_tap_4_counts():
+    table = dict(APERTURES, aperture_tap4_ps=[-400.0])
+    assert aperture_error(table, -322.0) == pytest.approx(78.0)
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"aperture_tap4_ps": None}, "aperture_tap4_ps"),
+    ({"aperture_tap7_ps": [-344.0, -345.0]}, "not one"),
+    ({"aperture_tap7_ps": []}, "not one"),
+    ({"aperture_tap1_ps": [float("nan")]}, "finite"),
+    ({"aperture_tap1_ps": ["x"]}, "numeric"),
+    ({"aperture_tap2_ps": [-300.0]}, "unknown"),
+])
+def test_aperture_error_failures(change, match):
+    table = dict(APERTURES)
+    for name, values in change.items():
+        if values is None:
+            del table[name]
+        else:
+            table[name] = values
+    with pytest.raises(JudgeError, match=match):
+        aperture_error(table, -322.0)
+
+
+def test_aperture_error_bad_judge():
+    with pytest.raises(JudgeError, match="aperture"):
+        aperture_error(APERTURES, float("inf"))
+
+
+def test_command_line_aperture_error(capsys, tmp_path):
+    path = write_apertures(tmp_path / "aperture.txt", APERTURES)
+    status = main(["--apertures", str(path), "--aperture-ps", "-310"])
+    captured = capsys.readouterr()
+    assert (status, captured.out) == (0, "aperture_error_ps = 34.00\n")
+
+
+@pytest.mark.parametrize("name", ["table_garbled.txt", "table_header_only.txt",
+                                  "table_empty.txt", "no_such_table.txt"])
+def test_command_line_aperture_failures(capsys, name):
+    status = main(["--apertures", str(CASES / name), "--aperture-ps", "-310"])
+    captured = capsys.readouterr()
+    assert (status, captured.out) == (1, "")
+    assert captured.err.strip()
+
+
+def test_command_line_aperture_two_rows(capsys, tmp_path):
+    path = tmp_path / "aperture.txt"
+    path.write_text("aperture_tap1_ps aperture_tap4_ps aperture_tap7_ps\n"
+                    "-300 -318 -344\n-300 -318 -344\n")
+    status = main(["--apertures", str(path), "--aperture-ps", "-310"])
+    captured = capsys.readouterr()
+    assert (status, captured.out) == (1, "")
+    assert "not one" in captured.err
+
+
+@pytest.mark.parametrize("extra", [["--vrt", "0.8"], ["--start-ns", "5"], ["table.txt"]])
+def test_command_line_aperture_refuses_channel_arguments(capsys, tmp_path, extra):
+    path = write_apertures(tmp_path / "aperture.txt", APERTURES)
+    with pytest.raises(SystemExit) as stop:
+        main(["--apertures", str(path), "--aperture-ps", "-310"] + extra)
+    assert stop.value.code == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_command_line_missing_table(capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["--vrt", "0.8", "--vrb", "0.64", "--aperture-ps", "50"])
+    assert stop.value.code == 1
+    assert "table" in capsys.readouterr().err
