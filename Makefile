@@ -11,6 +11,9 @@ PYTHON  ?= python3
 CORNER  ?= tt
 PULSES  ?= 100000
 
+# the channel judge's aperture, given once in the channel's configuration
+APERTURE_PS = $(shell $(PYTHON) -c "import tomllib; print(tomllib.load(open('$(CONFIG)', 'rb'))['vars']['aperture_ps'])")
+
 .PHONY: typ corners mc testmode model model-parameters datasheet sequencer flow test cosim layout layout-picture
 
 # ----------------------------------------------------------------------------
@@ -46,7 +49,7 @@ PARAMETERS := $(foreach corner,$(CORNERS),tekflash/parameters/$(corner).json)
 
 # pulse record of the channel bench's shapes through each corner's parameters
 model: $(PARAMETERS)
-	$(PYTHON) -m tekflash.model $(PARAMETERS) --pulses $(PULSES) --seed 1
+	$(PYTHON) -m tekflash.model $(PARAMETERS) --pulses $(PULSES) --seed 1 --aperture-ps $(APERTURE_PS)
 
 # Copies the parameters that the model bench of the last sign-off run wrote.
 model-parameters:

@@ -127,10 +127,14 @@ def decision_time(decision, out, label):
     finish(figure, axes, label, out / "decision_time.png")
 
 
+def judge_aperture():
+    return tomllib.loads(Path("signoff/tekflash.toml").read_text())["vars"]["aperture_ps"] * 1e-12
+
+
 def channel_codes(signoff, out, label):
     path = signoff / "spec" / "channel" / "tt" / "channel.txt"
     columns = judge.read_table(path)
-    figures = judge.judge(columns, 0.8, 0.64, -280e-12, 5e-9)
+    figures = judge.judge(columns, 0.8, 0.64, judge_aperture(), 5e-9)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(WIDTH, HEIGHT * 1.4), sharex=True)
     upper.plot(columns["time"] * 1e9, columns["src"], linewidth=0.9, color="0.2")
     for tap in range(1, 8):

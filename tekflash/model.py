@@ -19,7 +19,6 @@ SEGMENTS  = 8
 VRT       = 0.800
 VRB       = 0.640
 PERIOD    = 2e-9        # s, one phase
-APERTURE  = -280e-12    # s, clock edge to sampling instant, as the channel judge reads it
 
 
 class ModelError(Exception):
@@ -222,8 +221,8 @@ class Channel:
     # Pulses
     # ------------------------------------------------------------------------
 
-    def pulse_record(self, amplitudes, count, rng, baseline=VRT, edge=1e-9, flat=2e-9,
-                     aperture=APERTURE):
+    def pulse_record(self, amplitudes, count, rng, aperture, baseline=VRT, edge=1e-9,
+                     flat=2e-9):
         """Codes of `count` pulses at random arrival phases.
 
         Each pulse is a trapezoid below the baseline with the given edge and
@@ -291,6 +290,8 @@ def main(argv=None):
     parser.add_argument("parameters", nargs="+", help="parameter file of one corner each")
     parser.add_argument("--pulses", type=int, default=100000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--aperture-ps", type=float, required=True,
+                        help="clock edge to sampling instant, as the channel judge reads it")
     args = parser.parse_args(argv)
 
     print(f"{'corner':<10} {'pulses':>8} {'instants':>9} {'max error':>10} "
@@ -302,7 +303,7 @@ def main(argv=None):
             print(f"tekflash.model: {error}", file=sys.stderr)
             return 1
         rng = np.random.default_rng(args.seed)
-        record = channel.pulse_record(CHANNEL_AMPLITUDES, args.pulses, rng)
+        record = channel.pulse_record(CHANNEL_AMPLITUDES, args.pulses, rng, args.aperture_ps * 1e-12)
         print(f"{channel.corner or path:<10} {record['pulses']:>8} {record['instants']:>9} "
               f"{record['code_error_lsb']:>10} {record['errors_1_lsb']:>8} "
               f"{record['errors_2_lsb']:>7} {record['bubbles']:>8}")

@@ -181,7 +181,7 @@ def ideal_channel(changes=None):
 
 def test_ideal_channel_codes_exactly():
     record = ideal_channel().pulse_record(model.CHANNEL_AMPLITUDES, 2000,
-                                          np.random.default_rng(1))
+                                          np.random.default_rng(1), -266e-12)
     assert record["code_error_lsb"] == 0
     assert record["bubbles"] == 0
     assert record["instants"] == 2000 * 12
@@ -189,6 +189,7 @@ def test_ideal_channel_codes_exactly():
 
 def test_slice_a_tap_off_makes_bubbles_and_errors():
     record = ideal_channel({(3, "a"): -25e-3}).pulse_record(model.CHANNEL_AMPLITUDES, 2000,
-                                                                np.random.default_rng(1))
+                                                                np.random.default_rng(1),
+                                                                -266e-12)
     assert record["code_error_lsb"] >= 1
     assert record["bubbles"] > 0
