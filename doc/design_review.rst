@@ -181,3 +181,63 @@ With one output pair shared by the slices, slice B resets on the edge on which s
      - minor
      - Each load is two series segments, placed in a common-centroid pattern with a dummy at each end.
      - Drawn core: the loads are placed D PA NA PB NB NB PB NA PA D, each load two series segments, so each slice's pair of loads shares one centroid. No pytest of the centroids is written..
+
+5. Revision 4, the channel's memory
+===================================
+
+The landed revision 3 was read as a designer would, netlists, decks, the drawn core and its extraction, and the fourth revision of the plan was then read by one reviewer with no part in it. The findings below are those that the whole channel and its run time raise. Figures name their runs. A sign-off figure marked "final run" comes from the CI run named in the datasheet's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and status
+   * - R22
+     - The preamplifiers' tap-side charge follows the input, and a 2.9 kohm ladder with 0.51 pF taps recovers in about 1.2 ns. Two whole channels in the hysteresis sequence read 5.19 mV at ss_cold at tap 4, and the taps sat up to 1.98 mV off one period after a 150 mV pulse. The benches put both copies on one tap, where the charges cancel.
+     - serious
+     - Eight 38.3 ohm segments (41.5 ohm at wcs) from 1 ohm references. The hysteresis bench holds two whole channels, the drawn core's bench gives each copy its own Thevenin tap, and the kickstep bench prints tap_shift_mv against the project row tap_shift.
+     - Whole-channel hysteresis and tap shift at every corner (design failure notes, section 18): tap shift 0.009 mV at ss_cold against 0.5 mV, met. Static tap error from the ladder's .op 0.42 mV at ff_hot against the project row tap_error of 0.5 mV, met. The hysteresis row is open, see R32.
+   * - R26
+     - The preamplifier's tail was 18 to 26 mV into triode on tap 7 at ff_hot, and the pair 10 mV short on tap 1 at ss_cold.
+     - minor
+     - Tail of 32 um in 16 fingers on a two-finger diode, at the same ratio. The preamp bench prints the tail's and each pair half's Vds and Vdsat with the bus at 0.64 and 0.80 V on taps 1 and 7.
+     - Preamp bench at every corner: the tail keeps at least 40 mV above its Vdsat. The conducting device of a fully steered pair stays 12 to 43 mV into triode at every corner, and 18 to 20 mV short at tt and ss_cold with the bus 20 mV above tap 1. Five VCAS attempts traded it against the cascode's 0.15 V at ff_hot, and the case is listed in signoff/pending.
+   * - R27
+     - Hysteresis judged at tap 4 alone, while tap 7 was worse on the drawn core.
+     - minor
+     - Both hysteresis benches judge taps 1, 4 and 7 and print the worst.
+     - Hysteresis benches at every corner, each tap printed beside the worst.
+   * - R29
+     - The drawn core's apertures ran from -279 to -395 ps and were judged at -280 ps.
+     - minor
+     - The judge's aperture is given once, at the middle of the measured range, and read by the channel bench, the aperture bench, the model's pulse record and the datasheet.
+     - Aperture bench at every corner, see R33.
+   * - R30
+     - Command benches started four ngspice runs each inside the sign-off's own parallel runs.
+     - minor
+     - Every command bench runs its simulations one after another.
+     - Whole CI run pinned to two cores: 69 min 32 s on 29308f5 (datasheet, section 11).
+   * - R32
+     - A fast ladder alone leaves the drawn core's own hysteresis and a part that the other cores add.
+     - serious
+     - The mux's PMT gate at 120 um, so the bus settles at tap 7 at ss_cold, and the output-side load segments of each slice on its own side of the load row. The bench prints the two copies' difference on the tap, VIN, VBN, VCAS and the judged outputs.
+     - Whole-channel hysteresis, attempt 3: 0.66 mV at tt, 1.13 mV at ss_cold, 0.47 mV at ff_hot (design failure notes, section 18). Drawn core alone: 0.45, 0.68 and 0.28 mV. Open at ss_cold and listed in signoff/pending.
+   * - R33
+     - A 60 ps aperture row fails and is not derived.
+     - serious
+     - Project row aperture_error of 50 ps, (20 - 9.75 - 3) mV over 150 mV/ns. The mux's PMT gate doubled, which took tap 7's lag at ss_cold from -349 to -293 ps. The bench reads each tap on the half whose slice is in reset through the crossing.
+     - Aperture bench: -238 to -293 ps over taps 1, 4 and 7 and the three corners, judged at -266 ps, so 27 ps at ss_cold and 28 ps at ff_hot, met. Channel rows at -266 ps: one LSB, no bubble, 73 instants at every corner.
+   * - R36
+     - Revision 4 would add at least 5700 s of CPU to the whole run.
+     - serious
+     - Bisections in one transient, brackets of a few mV, KLU in the three whole-channel transients, a shorter test-mode staircase, and the hysteresis fault aimed at the drawn core's short row.
+     - The whole-channel hysteresis bench takes 630 to 700 s a corner. The whole run on two cores is given in the datasheet, section 11.
+   * - R40
+     - More tap capacitance slows a fast ladder.
+     - minor
+     - No capacitance is added. Each tap keeps its 0.51 pF cap_cmim.
+     - Whole-channel hysteresis bench with the 0.51 pF taps.

@@ -11,8 +11,8 @@ The thresholds come from an rppd ladder of eight equal segments between the refe
              |-- tf_inmux -- VIN bus --+-- tf_core 2 -- QA2 QB2
  TEST --50R--+      |                  :                 :
  TESTEN ------------+                  +-- tf_core 7 -- QA7 QB7
- VRT --10R-- tf_ladder -- VREF1..VREF7 (0.5 pF cap_cmim on each tap)
- VRB --10R--/
+ VRT --1R-- tf_ladder -- VREF1..VREF7 (8 x 38 ohm, 0.5 pF cap_cmim on each tap)
+ VRB --1R--/
  tf_core: tf_bias -> VBN, VCAS
           tf_pre (VIN against VREF) -> VPA/VNA -> slice A on CKA -> QA
                                     -> VPB/VNB -> slice B on CKB -> QB
@@ -52,9 +52,9 @@ The channel is specified over the conditions below. Every bench drives the macro
 | PMT source | 50 ohm, baseline 0.80 V, pulses down to 0.64 V |
 | Tester source | 50 ohm, 0.64 to 0.80 V; a deselected PMT or TEST pin must stay below VIN + 0.5 V, because the mux PMOS wells sit on VIN |
 | Clocks | CKA and CKB complementary at 500 MHz, 50 ps edges, from 50 ohm |
-| References | VRT = 0.800 V and VRB = 0.640 V, each from a buffered source of at most 10 ohm |
+| References | VRT = 0.800 V and VRB = 0.640 V, each from a buffered source of at most 1 ohm at the ladder's ends, route included |
 
-The ladder is 2.9 kohm in all, so VRT sources and VRB sinks about 55 uA. The reference sources must hold their level against the comparators' kicks, which reach the ladder through the tap capacitors, so each needs its own decoupling at the pin. At 10 ohm the end taps sit 0.42 mV off their ideal levels (model bench, ladder .op at tt), and that error is part of each slice's threshold in the model. The power figure of section 4 includes the reference sources' share. The sequencer is powered from the same supply and adds the flow's 0.97 mW (section 8).
+The ladder is eight rppd segments of 38.3 ohm (41.5 ohm at wcs), 306 ohm in all, so VRT sources and VRB sinks about 0.52 mA. A ladder this fast lets each tap forget the charge that the preamplifiers' gates draw as the input moves, within one period, and it needs a reference of at most 1 ohm. At 1 ohm the end taps sit up to 0.42 mV off their ideal levels (model bench, ladder .op at ff_hot), which the project row tap_error holds under 0.5 mV, and that error is part of each slice's threshold in the model. The reference sources must also hold their level against the comparators' kicks, which reach the ladder through the tap capacitors, so each needs its own decoupling at the pin. Two channels on one reference would share its drop, so a pair of channels needs each ladder's ends forced and sensed on its own. The power figure of section 4 includes the reference sources' share. The sequencer is powered from the same supply and adds the flow's 0.97 mW (section 8).
 
 ## 4. Results
 
@@ -132,7 +132,7 @@ The range runs from -279 to -395 ps, against -235 to -322 ps on the schematic co
 
 ## 6. Test mode and extractor
 
-In test mode TESTEN is 1 and the tester steps TEST while the sequencer counts one slice's ones. The tester first steps down in 2 mV from 25 mV above the ideal tap and stops one level after the count reaches half the window. It then returns 5 mV above that crossing for one window and steps down in 0.25 mV over 2 mV around it, each step a 16-clock window. The fine staircase is therefore entered from above, with the slice's previous decisions 0, so a slice with hysteresis under 5 mV still shows its crossing there. The extractor takes the threshold as the level where the fine counts cross half the window, interpolated between steps, and fails when no crossing lies inside the sweep or the return window already counts half.
+In test mode TESTEN is 1 and the tester steps TEST while the sequencer counts one slice's ones. The tester first steps down in 2 mV from 25 mV above the ideal tap and stops one level after the count reaches half the window. It then returns 5 mV above that crossing for one window and steps down in 0.25 mV over 2 mV around it, each step a 16-clock window. The fine staircase is therefore entered from above, with the slice's previous decisions 0, so a slice with hysteresis under 5 mV still shows its crossing there. The extractor takes the threshold as the level where the fine counts cross half the window, interpolated between steps, and fails when no crossing lies inside the sweep or the return window already counts half. The testmode bench runs without mismatch and starts its coarse staircase 8 mV above the tap, where every trip point of the judged corners lies within a few mV of its tap, while a device on the tester starts 25 mV above it to cover a 3-sigma offset.
 
 ```
 python3 -m tekflash.extract COUNTS --window 16     # two columns: level in volts, count
@@ -149,7 +149,7 @@ The sequencer's timing is given below in CKA periods. START passes a two-flop sy
 
 SEL and WIN must be held from the START that opens a window until its count has been read, because SEL[3] picks the phase on every counting edge. A START during a count restarts the window, and RSTN must be released with START low, or a window starts by itself two to three clocks later.
 
-`make testmode` runs all fourteen slices through the test mode at one corner (CORNER, tt by default) and bisects each slice's trip point on the same test path, with the model's threshold from the committed parameters beside them. Its record at tt is given below (`make testmode CORNER=tt`, 5121 s of CPU time in 22 min with four ngspice runs in parallel). Each threshold read by the extractor lies within 0.38 mV of the transistors' trip point and within 0.17 mV of the model's threshold.
+`make testmode` runs all fourteen slices through the test mode at one corner (CORNER, tt by default) and bisects each slice's trip point on the same test path, with the model's threshold from the committed parameters beside them. Its record at tt is given below (`make testmode CORNER=tt` on commit 68e85aa, 5121 s of CPU time in 22 min with four ngspice runs in parallel). It was made before the ladder of section 3 and the wider mux, and has not been made again. Each threshold read by the extractor lies within 0.38 mV of the transistors' trip point and within 0.17 mV of the model's threshold.
 
 | Slice | Test mode | Trip point | Model | Test mode less trip | Model less trip |
 |---|---|---|---|---|---|

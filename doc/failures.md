@@ -140,3 +140,20 @@ The planned fault stays entered, as a listed miss, and a second fault with the t
 ## 17. Preamplifier gain at the crossings
 
 The preamplifier's gain falls under its 3.5 target at four crossings (corner crossings record, section 6.1). Three changes to the bias and the preamplifier were tried on a copy (the same record, section 6.3): a diode from VCAS to the pair's source, sizes alone, and a PMOS follower of the tap setting VCAS. The best reached 3.04 at ff, 85 C and 1.08 V. The cause is the tail current (VDD - Vgs) / R, under which the saturated gain spreads over a ratio of 1.75 from 1.08 V and 85 C to 1.32 V and -40 C, more than the 1.71 that the target band allows. No attempt was adopted, and the case stays listed.
+
+## 18. The ladder's memory and the whole-channel hysteresis
+
+The hysteresis bench first held one core of each copy on one shared tap, where the two copies' tap charges cancel. On two whole channels, each on its own ladder, references and bus, the landed design (2.9 kohm ladder, 0.51 pF taps, 10 ohm references) gave 2.69, 5.19 and 3.50 mV at taps 1, 4 and 7 at ss_cold, against 1 mV, with the two copies' taps 1.92, 4.38 and 1.69 mV apart at the judged sampling instant. The kickstep bench's taps sat up to 1.98 mV off their idle level from one period after a 150 mV pulse, against the 0.5 mV of the tap_shift row. Both runs were made with the present benches on a copy of commit 29308f5 (`signoff sim signoff/tekflash.toml hysteresis --corner ss_cold --samples 0`, and the same with kickstep).
+
+Each attempt below was judged on the whole-channel bench with the core extracted. A figure is the worst of taps 1, 4 and 7, with the three taps in brackets.
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | landed design | | 5.19 mV (2.69, 5.19, 3.50) | |
+| 1 | ladder of eight 38.3 ohm segments from 1 ohm references | 1.03 mV (0.75, 0.94, 1.03) | 2.19 mV (1.13, 1.44, 2.19) | 0.56 mV (0.56, 0.56, 0.47) |
+| 2 | attempt 1 with the preamplifier's tail at 32 um in 16 fingers and each slice's output-side load segments on its own side | 0.84 mV (0.66, 0.75, 0.84) | 2.06 mV (1.03, 1.31, 2.06) | |
+| 3 | attempt 2 with the mux's PMT gate PMOS at 120 um | 0.66 mV (0.56, 0.66, 0.66) | 1.13 mV (0.84, 1.03, 1.13) | 0.47 mV (0.38, 0.47, 0.38) |
+
+The fast ladder took the taps' share from 4.4 mV to 0.1 to 0.35 mV at ss_cold, and the kickstep bench's tap shift to 0.009 mV. The node differences that the bench prints at the judged instant then placed the rest at ss_cold. In attempt 1 the bus at tap 7 was still 1.98 mV apart between the two copies, beyond their trial levels, because the mux's PMOS has only 0.61 to 0.66 V of gate drive there and the bus carries 0.72 pF (150 fF from the mux, 72 fF from each core, 60 fF of wire, from an AC probe of the bus at ss_cold). Attempt 3 halved the mux's resistance and left 0.45 mV on the bus at tap 7. What remains is the core's own recovery. A waveform run at ss_cold, tap 4, showed slice A's preamplifier outputs still 3.8 and 4.4 mV from their final difference when SA1 samples, 1.1 ns after the trial level arrives, with a recovery time constant of about 215 ps on the extracted core against 155 ps on the schematic. The core alone on its own fast tap gives 0.68 mV at ss_cold, where 0.33 mV is left on the schematic core. The extra lies mostly in the 2 fF between each slice's two preamplifier outputs in the drawing (tf_core's hysteresis bench with that capacitor deleted from the extraction reads 0.38 mV).
+
+A throwaway trial outside the project, on the schematic core alone with a PMOS switch across each half's outputs closed for 450 ps after its slice's reset, read 0.20 mV against 0.33 mV without it at ss_cold. Such a switch erases the preamplifier's memory of the previous level but puts a clocked device on the preamplifier's outputs, so it is a change to the architecture that is not taken here. The hysteresis row stays listed in signoff/pending at ss_cold with its best figure.
