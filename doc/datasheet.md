@@ -94,13 +94,15 @@ The table was generated from CI run of commit 42c88fc in a fresh clone: signoff 
 
 The noise figure comes from .noise of the preamplifier and of SA1 at the start of its integration, both integrated up to 1/(2 x 150 ps) and referred through the preamplifier's gain. It is an estimate, because ngspice has no periodic noise analysis, and its bench holds the schematic blocks.
 
-The preamplifier's design figures from the preamp bench (`signoff sim signoff/tekflash.toml preamp --corner C`, schematic) are given below. The bandwidth is that of a pair whose slice is in reset, which is when it tracks the bus.
+The preamplifier's design figures from the preamp bench (`signoff sim signoff/tekflash.toml preamp --corner C --samples 0`, schematic, on commit 77ac290) are given below. The bandwidth is that of a pair whose slice is in reset, which is when it tracks the bus. The headroom columns give the least drain-source voltage less Vdsat over taps 1 and 7 with the bus at 0.64 and 0.80 V. A negative figure is a device in triode.
 
-| Corner | Gain over taps | Bandwidth | Pair Vds at tap 1 | Cascode Vds, steered |
-|---|---|---|---|---|
-| tt | 3.73 to 3.82 | 1.11 GHz | 0.160 V | 0.219 V |
-| ss_cold | 3.87 to 3.97 | 1.02 GHz | 0.122 V | 0.269 V |
-| ff_hot | 3.57 to 3.62 | 1.22 GHz | 0.211 V | 0.181 V |
+| Corner | Gain over taps | Bandwidth | Tail headroom | Pair headroom, conducting device | Cascode Vds, steered |
+|---|---|---|---|---|---|
+| tt | 3.74 to 3.83 | 1.11 GHz | 45 mV | -43 mV | 0.217 V |
+| ss_cold | 3.84 to 3.92 | 1.03 GHz | 41 mV | -39 mV | 0.274 V |
+| ff_hot | 3.62 to 3.68 | 1.22 GHz | 40 mV | -30 mV | 0.171 V |
+
+The tail is 32 um in 16 fingers on a two-finger diode and keeps its saturation at every judged corner. The conducting device of a fully steered pair sits in triode, where it decides nothing, but the device that carries the 20 mV case (bus 20 mV above tap 1) is 18 to 20 mV short at tt and ss_cold, and the case is listed in signoff/pending.
 
 The corner crossings that the judged corners leave out were run once for each block's shortest bench, outside CI, on the schematic. The record of the corner crossings gives every figure and command, and the summary is given below.
 
