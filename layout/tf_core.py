@@ -30,14 +30,18 @@ RAIL        = (-1.10, -0.80)  # Metal1 supply rail under each transistor row
 CLOCK_CLEAR = 5.0             # clock wires to VIN and VREF, on every metal
 PAIR_SPINE  = 1.8             # spine of one differential pair to another
 PAIR_PITCH  = 2.4             # between the two spines of one pair
+OUTPUT_PITCH = 4.8            # the same for a preamplifier output pair
 PAIR_SLOTS  = 4               # between the two tracks of one pair
-MIRROR_GAP  = 6.0             # between a preamplifier output's spines for the two slices
+MIRROR_GAP  = 6.0             # between a sensitive net's spines for the two slices
+OUTPUT_GAP  = 4.2             # the same for the preamplifier outputs
 
-# Extra Metal3 track length (um) on the lighter net of a differential pair,
-# so that both nets carry the same extracted capacitance. The kick that SA1
-# puts on the preamplifier outputs is common mode only if both outputs load it
-# equally; 1.7 fF of imbalance there gave 2.5 mV of systematic offset.
-BALANCE = {"VPA": 6.4, "VPB": 14.3}
+# Extra Metal3 track length (um) on one preamplifier output, in the channel
+# under the loads. The kick that SA1 puts on the outputs is common mode only if
+# both load it equally, and each added micron moves the slice's systematic
+# offset by about 0.1 mV. The lengths are set on each slice's offset rather
+# than on equal extracted totals: slice B's VN drop crosses slice A's drain
+# straps, and with its outputs 0.24 fF apart slice B sat at -1.8 mV.
+BALANCE = {"VPA": 6.0, "VPB": 18.0}
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
@@ -217,8 +221,8 @@ def capacitor(name, nets):
 # image; centre items are drawn once, in the core's net names.
 
 SLICE_NETS = {"VDD", "VSS"}
-PORT_WIDTH = 2.20             # each slice's port item, ending 0.6 um from the centre line
-PORT_X     = {"VP": 0.32, "VN": 1.76}
+PORT_WIDTH = 4.40             # each slice's port item, ending 0.6 um from the centre line
+PORT_X     = {"VP": 0.40, "VN": 3.96}
 
 
 def for_slice(nets, side):
@@ -249,10 +253,12 @@ def rows():
     loads += [load("B", "N", 2), load("B", "P", 2), load("A", "N", 1), load("A", "P", 1)]
     loads += [resistor("pre.XRPA1", "VSS VSS")]
 
+    # Each slice's VP cascode sits outside its VN cascode, as its load head and port do, so
+    # the two outputs' wires do not interleave.
     return [
         ("port", lambda side: [ports(side)], []),
-        ("nmos", None, [tap("ptap1"), mos("pre.XMCPA", "VNA VCAS dna"), mos("pre.XMCNA", "VPA VCAS dpa"),
-                        mos("pre.XMCNB", "VPB VCAS dpb"), mos("pre.XMCPB", "VNB VCAS dnb"), tap("ptap1")]),
+        ("nmos", None, [tap("ptap1"), mos("pre.XMCNA", "VPA VCAS dpa"), mos("pre.XMCPA", "VNA VCAS dna"),
+                        mos("pre.XMCPB", "VNB VCAS dnb"), mos("pre.XMCNB", "VPB VCAS dpb"), tap("ptap1")]),
         ("rppd", None, loads),
         ("nmos", None, [tap("ptap1"), dummy("pre.XMNB1", "VSS"), mos("pre.XMNB1", "dpb VIN s"), mos("pre.XMPB1", "dnb VREF s"),
                         mos("pre.XMPB2", "dnb VREF s"), mos("pre.XMNB2", "dpb VIN s"), dummy("pre.XMNB2", "VSS"), tap("ptap1")]),
@@ -325,6 +331,8 @@ def frame(item, x, mirrored):
 PORTS_ABOVE = ["VIN", "VREF"]
 PAIRS       = [("VPA", "VNA"), ("VPB", "VNB"), ("dna", "dpa"), ("dnb", "dpb"), ("rpa", "rna"), ("rpb", "rnb")]
 CLOCKS      = r"CK[AB]|[AB]_(CK1|CK2|ckn|dckn)"
+OUTPUTS     = r"V[PN][AB]"
+OUTER       = "P"             # output whose stubs all lie outside the other's
 SENSITIVE   = r"VIN|VREF|VCAS|VBN|V[PN][AB]|d[np][ab]|s"
 
 
@@ -344,6 +352,17 @@ def twin(net):
     if re.fullmatch(r"V[PN][AB]|d[np][ab]|r[pn][ab]", net):
         return net[:-1] + {"a": "b", "b": "a", "A": "B", "B": "A"}[net[-1]]
     return None
+
+
+def separate(net):
+    """Preamplifier outputs: each track spans only its own net's stubs and spine, so neither output
+    runs beside or across the other further than it must."""
+    return bool(re.fullmatch(OUTPUTS, net))
+
+
+def pitch(net):
+    """Spine pitch within the net's differential pair."""
+    return OUTPUT_PITCH if separate(net) else PAIR_PITCH
 
 
 def differential(net):
@@ -376,7 +395,7 @@ def choose_spines(stubs, channels, edge, blocked):
         return all(abs(x - bx) >= 1.0 or not (low <= 2 * row and high >= 2 * row + 1) for bx, row in blocked)
 
     def fits(nets, x, low, high):
-        return all(free(x + n * PAIR_PITCH, low, high, net) for n, net in enumerate(nets))
+        return all(free(x + n * pitch(net), low, high, net) for n, net in enumerate(nets))
 
     for net, x in (("VDD", -edge), ("VDD", edge), ("VSS", -edge - SPINE), ("VSS", edge + SPINE)):
         spines.append((net, x, -1, channels))
@@ -386,6 +405,8 @@ def choose_spines(stubs, channels, edge, blocked):
         if net in done:
             continue
         nets = [net] + [other for other in [differential(net)] if other in by_net]
+        if separate(net):
+            nets.sort(key=lambda one: one[1] != OUTER)
         low, high = span(nets)
         if low == high and not set(nets) & set(PORTS_ABOVE):
             done.update(nets)
@@ -393,19 +414,19 @@ def choose_spines(stubs, channels, edge, blocked):
         partners = [twin(one) for one in nets]
         mirrored = all(one in by_net for one in partners) and partners != nets
         xs = sorted(x for one in nets for _, x in by_net[one])
-        want = xs[len(xs) // 2] - (len(nets) - 1) * PAIR_PITCH / 2
+        want = xs[len(xs) // 2] - (len(nets) - 1) * pitch(net) / 2
         for x in sorted(grid, key=lambda x: (abs(x - want), x)):
             if not fits(nets, x, low, high):
                 continue
-            inner = -MIRROR_GAP / 2 if re.fullmatch(SENSITIVE, net) else -SPINE / 2
-            if mirrored and (x + (len(nets) - 1) * PAIR_PITCH > inner or not all(
-                    free(-(x + n * PAIR_PITCH), *span(partners), one) for n, one in enumerate(partners))):
+            inner = -OUTPUT_GAP / 2 if separate(net) else -MIRROR_GAP / 2 if re.fullmatch(SENSITIVE, net) else -SPINE / 2
+            if mirrored and (x + (len(nets) - 1) * pitch(net) > inner or not all(
+                    free(-(x + n * pitch(one)), *span(partners), one) for n, one in enumerate(partners))):
                 continue
             for n, one in enumerate(nets):
-                spines.append((one, x + n * PAIR_PITCH, low, high))
+                spines.append((one, x + n * pitch(one), low, high))
             if mirrored:
                 for n, one in enumerate(partners):
-                    spines.append((one, -(x + n * PAIR_PITCH), *span(partners)))
+                    spines.append((one, -(x + n * pitch(one)), *span(partners)))
                 done.update(partners)
             break
         else:
@@ -414,14 +435,27 @@ def choose_spines(stubs, channels, edge, blocked):
     return spines
 
 
-def pack(intervals):
-    """intervals: {net: (x0, x1)} of one channel; returns {net: slot}. A differential pair takes two neighbouring slots."""
+def crossings(lower, upper, channel, intervals, stubs, spines):
+    """Stubs and spines of one net of a pair that cross the other's track, with lower below upper in the channel.
+    Stubs in an even channel come down from the row above it, in an odd one up from the row below."""
+    count = 0
+    for net, way, other in ((lower, "up", upper), (upper, "down", lower)):
+        a, b = intervals[other]
+        xs = [x for name, c, x in stubs if name == net and c == channel and way == ("up" if c % 2 == 0 else "down")]
+        xs += [x for name, x, low, high in spines if name == net and (high > channel if way == "up" else low < channel)]
+        count += sum(a <= x <= b for x in xs)
+    return count
+
+
+def pack(intervals, stack=lambda names: names):
+    """intervals: {net: (x0, x1)} of one channel; returns {net: slot}. A differential pair takes two neighbouring slots,
+    lower first in the order that stack gives."""
     units, seen = [], set()
     order = sorted(intervals, key=lambda net: (-(intervals[net][1] - intervals[net][0]) if net in ("VDD", "VSS") else 0, net))
     for net in order:
         if net not in seen:
             names = [net] + [other for other in [differential(net)] if other in intervals]
-            units.append(names)
+            units.append(stack(names))
             seen.update(names)
     slots, taken = {}, []
     for names in units:
@@ -871,6 +905,21 @@ def slice_a():
 # Input pairs of both slices
 # ----------------------------------------------------------------------------
 
+# SA1's gate tracks above each pair row, for the outer and the inner devices. The lower track
+# serves the inner gates and stops at them, so the upper one crosses none of their gate wires and
+# runs beside the lower one only over the middle.
+GATE_TRACKS = {"inner": 5.0, "outer": 6.5}
+
+
+def gate_track(pattern, letter):
+    return GATE_TRACKS["inner" if letter == pattern[1] else "outer"]
+
+
+def port_x(side, letter):
+    """x of a preamplifier output's Metal4 drop from the port row to SA1's gate track."""
+    return (-1 if side == "A" else 1) * (PORT_WIDTH + 0.6 - PORT_X[letter])
+
+
 def pair_rows():
     """SA1's input pairs, A-INP A-INN A-INN A-INP over B-INN B-INP B-INP B-INN with a dummy at each end.
     Each row's drains and sources run out on Metal2 straps to its slice, and its gates up to its preamplifier outputs."""
@@ -908,14 +957,15 @@ def pair_rows():
         inputs = {"P": f"VP{side}", "N": f"VN{side}", "D": "VSS"}
         for letter, device in devices:
             device.pad(c, 0, inputs[letter], y + 4.45)
-        for letter, offset in (("P", 5.0), ("N", 6.0)):
-            net = inputs[letter]
-            hline(c, "Metal3", y + offset, -2.7, 2.7, net, 0.30)
-            for other, device in devices:
-                if other == letter:
-                    via(c, device.gate(0), y + 4.45, 1, 2, net)
-                    vline(c, "Metal2", device.gate(0), y + 4.45, y + offset, net)
-                    via(c, device.gate(0), y + offset, 2, 3, net)
+        for letter in "PN":
+            net, offset = inputs[letter], gate_track(pattern, letter)
+            gates = [device.gate(0) for other, device in devices if other == letter]
+            ends = gates + [port_x(side, f"V{letter}")]
+            hline(c, "Metal3", y + offset, min(ends), max(ends), net, 0.30)
+            for x in gates:
+                via(c, x, y + 4.45, 1, 2, net)
+                vline(c, "Metal2", x, y + 4.45, y + offset, net)
+                via(c, x, y + offset, 2, 3, net)
 
         # dummies tied to a tap at each row end, above the straps in row A and below row B
         for sign, (_, device) in ((-1, devices[0]), (1, devices[5])):
@@ -930,14 +980,13 @@ def pair_rows():
                 c.rect("Metal1", min(sign * 4.6, inner, outer), y - 1.2, max(sign * 4.6, inner, outer), y + 0.2, "VSS")
 
     # preamplifier outputs from the port row: Metal4 down to each slice's gate tracks
-    for side, sign in (("A", -1), ("B", 1)):
+    for side in "AB":
         y = rows[side][0]
-        for letter, lx in PORT_X.items():
-            x = sign * (PORT_WIDTH + 0.6 - lx)
-            net = f"{letter}{side}"
+        for letter in PORT_X:
+            x, net, low = port_x(side, letter), f"{letter}{side}", y + gate_track(rows[side][1], letter[1])
             via(c, x, 1.0, 2, 4, net)
-            vline(c, "Metal4", x, 1.0, y + 5.0, net)
-            via(c, x, y + (5.0 if letter == "VP" else 6.0), 3, 4, net)
+            vline(c, "Metal4", x, 1.0, low, net)
+            via(c, x, low, 3, 4, net)
     return c
 
 
@@ -1027,20 +1076,29 @@ def main():
     points = stubs + [(net, c, x) for net, x, low, high in spines for c in range(max(low, 0), min(high, channels - 1) + 1)]
     for net, channel, x in points:
         other = differential(net)
-        if (net, channel) in landed or ((other, channel) in landed and (net, channel) in reach):
+        if (net, channel) in landed or ((other, channel) in landed and (net, channel) in reach and not separate(net)):
             a, b = intervals[channel].get(net, (x, x))
             intervals[channel][net] = (min(a, x), max(b, x))
     for chosen in intervals:
         for net in list(chosen):
             other = differential(net)
-            if other in chosen:
+            if other in chosen and not separate(net):
                 chosen[net] = (min(chosen[net][0], chosen[other][0]), max(chosen[net][1], chosen[other][1]))
     intervals = [{net: (a - END, max(b + END, a - END + 0.6)) for net, (a, b) in chosen.items()} for chosen in intervals]
     for net, extra in BALANCE.items():
-        channel = max((c for c in range(channels) if net in intervals[c]), key=lambda c: intervals[c][net][1] - intervals[c][net][0])
+        channel = max(c for c in range(channels) if net in intervals[c])
         a, b = intervals[channel][net]
         intervals[channel][net] = (a - extra, b) if a + b < 0 else (a, b + extra)
-    slots = [pack(chosen) for chosen in intervals]
+
+    # Of a preamplifier output pair, the net whose wires would cross the other's track goes on top.
+    def stack(channel):
+        def order(names):
+            if len(names) < 2 or not separate(names[0]):
+                return names
+            return min((names, names[::-1]), key=lambda pair: crossings(*pair, channel, intervals[channel], stubs, spines))
+        return order
+
+    slots = [pack(chosen, stack(channel)) for channel, chosen in enumerate(intervals)]
     counts = [max(chosen.values(), default=-1) + 1 for chosen in slots]
 
     # heights: channel, row, channel, row by row
