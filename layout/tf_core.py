@@ -38,9 +38,9 @@ OUTPUT_GAP  = 4.2             # the same for the preamplifier outputs
 # Extra Metal3 track length (um) on one preamplifier output, in the channel
 # under the loads. The kick that SA1 puts on the outputs is common mode only if
 # both load it equally, and each added micron moves the slice's systematic
-# offset by about 0.1 mV. The lengths are set on each slice's offset rather
+# offset by 0.1 to 0.2 mV. The lengths are set on each slice's offset rather
 # than on equal extracted totals: slice B's VN drop crosses slice A's drain
-# straps, and with its outputs 0.24 fF apart slice B sat at -1.8 mV.
+# straps, and with its outputs' totals 0.24 fF apart slice B sat at -1.8 mV.
 BALANCE = {"VPA": 6.0, "VPB": 18.0}
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
