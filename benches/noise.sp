@@ -18,7 +18,11 @@ Vcka  cka   0     {vdd}
 Vckb  ckb   0     0
 XA    vpa vna cka qa vdd 0 tf_slice
 XB    vpb vnb ckb qb vdd 0 tf_slice
+* Both RS latches hold a state at the operating point. Without a start for
+* them, gmin and source stepping fail at ss_cold and only the transient
+* fallback converges.
 .nodeset v(xa.o1p)=0 v(xa.o1n)={vdd} v(xa.o2p)=0 v(xa.o2n)={vdd}
++ v(xa.xlat.l)=0 v(xa.xlat.ln)={vdd} v(xb.xlat.l)=0 v(xb.xlat.ln)={vdd}
 
 * SA1 alone at the start of its integration: tail on, outputs still at VDD
 Vcm   cms   0     DC 0.900 AC 1
