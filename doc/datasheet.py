@@ -39,10 +39,16 @@ NETLISTS = {
     "kickstep":  "core extracted",
     "testmode":  "core extracted",
     "power":     "core extracted",
+    "aperture":  "core extracted",
     "noise":     "schematic, estimate",
     "model":     "model against core extracted",
     "sequencer": "RTL in Icarus",
     "flow":      "routed, OpenSTA",
+}
+
+# rows whose figure comes from another netlist than the rest of their bench
+ROW_NETLISTS = {
+    "tap_error": "ladder schematic, .op",
 }
 WIDTH   = 6.0       # inches
 HEIGHT  = 3.2
@@ -247,7 +253,7 @@ def results(configurations):
                 status += " (stretch)"
             lines.append(f"| {row.get('about', row['name'])} | {limit(row)} | "
                          + " | ".join(cell(entries, corner) for corner in CORNERS)
-                         + f" | {NETLISTS.get(bench, bench)} | {status} |")
+                         + f" | {ROW_NETLISTS.get(row['name'], NETLISTS.get(bench, bench))} | {status} |")
     return "\n".join(lines)
 
 

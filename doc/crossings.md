@@ -255,7 +255,30 @@ Attempt 3 held the bandwidth, the cascode and the upper gain bound at every corn
 
 ### 6.4 Whole-channel hysteresis at 85 C with wcs passives
 
-The whole-channel hysteresis misses its 1 mV row at ss_hot (1.125 mV) and ff_hot_wcs (1.219 mV), both worst at tap 4. The drawn core alone gives 0.703 and 0.867 mV at tap 4 of the same corners (section 3.4), the two largest of its nine figures, so the whole channel adds 0.42 and 0.35 mV there. The copies' taps differ by up to 0.26 and 0.28 mV at these two corners, the largest tap differences of the nine, so the ladder's memory of the previous decisions accounts for part of the excess. The ladder's rppd segments are 41.5 ohm at wcs against 38.3 ohm typical. The bias nodes differ between the copies by 0.7 to 1.5 mV on VBN and 0.2 to 0.9 mV on VCAS over the crossings, including those that meet the row, so the bias alone does not set the difference between the corners. No change was tried here. The next step is to split the excess between the ladder, the bias and the core, for example by running the bench at ss_hot with ideal taps in place of the ladder.
+Both cases are met on the final drawing (section 6.5). The whole-channel hysteresis misses its 1 mV row at ss_hot (1.125 mV) and ff_hot_wcs (1.219 mV), both worst at tap 4. The drawn core alone gives 0.703 and 0.867 mV at tap 4 of the same corners (section 3.4), the two largest of its nine figures, so the whole channel adds 0.42 and 0.35 mV there. The copies' taps differ by up to 0.26 and 0.28 mV at these two corners, the largest tap differences of the nine, so the ladder's memory of the previous decisions accounts for part of the excess. The ladder's rppd segments are 41.5 ohm at wcs against 38.3 ohm typical. The bias nodes differ between the copies by 0.7 to 1.5 mV on VBN and 0.2 to 0.9 mV on VCAS over the crossings, including those that meet the row, so the bias alone does not set the difference between the corners. No change was tried here. The next step is to split the excess between the ladder, the bias and the core, for example by running the bench at ss_hot with ideal taps in place of the ladder.
+
+### 6.5 Runs on the final drawing
+
+After these runs the drawing of each slice's preamplifier outputs changed (design failure notes, section 18, attempt 4). The cases that had failed were run again on commit b199a6c, with the same commands, and are given below. The figures of sections 2 to 5 for the benches that hold the drawn core were not all made again, so they stand for commit 5662288.
+
+| Bench | Corner | Taps 1, 4 and 7 | Worst | Row |
+|---|---|---|---|---|
+| hysteresis | ss_hot | 0.56, 0.66, 0.66 mV | 0.66 mV | met (1 mV) |
+| hysteresis | ff_hot_wcs | 0.66, 0.75, 0.66 mV | 0.75 mV | met (1 mV) |
+
+The lighter preamplifier outputs moved every aperture by 15 to 30 ps towards the clock edge. The aperture bench on the final drawing gave the apertures below at each tap, and the judge's aperture moved to -234 ps, the middle of their range, where every one lies within 38 ps.
+
+| Corner | Tap 1 | Tap 4 | Tap 7 |
+|---|---|---|---|
+| ss_hot | -240.7 ps | -250.9 ps | -267.9 ps |
+| ff_cold | -209.4 ps | -211.9 ps | -222.1 ps |
+| ff_hot_low | -224.1 ps | -227.2 ps | -228.2 ps |
+| sf_cold | -214.8 ps | -215.7 ps | -228.8 ps |
+| sf_hot | -228.6 ps | -235.4 ps | -246.3 ps |
+| fs_cold | -227.7 ps | -232.6 ps | -249.5 ps |
+| fs_hot | -238.3 ps | -244.1 ps | -256.0 ps |
+| ss_cold_bcs | -196.5 ps | -199.5 ps | -226.9 ps |
+| ff_hot_wcs | -252.8 ps | -260.8 ps | -270.0 ps |
 
 ## 7. Mismatch runs
 

@@ -69,15 +69,15 @@ Every row of the specification is given below with its figure at each corner. Th
 | Whole channel, 3 ns pulses of 10 to 150 mV through 50 ohm, worst code error at any sampling instant | at most 1 LSB | 1 | 1 | 1 | core extracted | met |
 | Whole channel, thermometer codes with a bubble | at most 0 count | 0 | 0 | 0 | core extracted | met |
 | Whole channel, sampling instants judged | at least 64 count | 73 | 73 | 73 | core extracted | met |
-| Offset sigma of one slice, untrimmed, extracted, at the worst corner | at most 5 mV | 2.949 | 2.75 | 3.247 | core extracted | met |
-| Offset sigma of one slice, untrimmed, stretch | at most 3 mV | 2.949 | 2.75 | 3.247 | core extracted | missed (stretch) |
-| Clock edge to valid RS output at 5 mV overdrive, extracted, slow corner, 1.08 V | at most 0.9 ns |  | 0.7229 (temp=-40), 0.6996 (temp=85) |  | core extracted | met |
-| Trip-point shift after an opposite decision of 50 mV, extracted | at most 1 mV | 0.5394 | 0.8408 | 0.3426 | core extracted | met |
-| Peak kickback at the PMT input pin, driven through 50 ohm | at most 4 mV | 0.7229 | 0.5991 | 1.321 | core extracted | met |
-| Test-mode thresholds on the extracted slice, 0.25 mV steps, 16-clock window, against a transistor bisection of each trip point | at most 1 mV | 0.3752 | 0.3513 | 0.3328 | core extracted | met |
-| Channel power at 1 GS/s, 1.2 V, 27 C, 0.80 V baseline | at most 10 mW | 4.069 |  |  | core extracted | met |
-| Input-referred noise, rms, estimated from .noise | at most 0.6 mV | 0.2536 | 0.2385 | 0.2757 | schematic, estimate | met (stretch) |
-| Model's test-mode thresholds against the transistors' trip points, worst difference | at most 1 mV | 0.2778 | 0.3418 | 0.2321 | model against core extracted | met |
+| Offset sigma of one slice, untrimmed, extracted, at the worst corner | at most 5 mV | 3.3 | 3.173 | 3.589 | core extracted | met |
+| Offset sigma of one slice, untrimmed, stretch | at most 3 mV | 3.3 | 3.173 | 3.589 | core extracted | missed (stretch) |
+| Clock edge to valid RS output at 5 mV overdrive, extracted, slow corner, 1.08 V | at most 0.9 ns |  | 0.7265 (temp=-40), 0.7064 (temp=85) |  | core extracted | met |
+| Trip-point shift after an opposite decision of 50 mV, extracted | at most 1 mV | 0.4688 | 0.75 | 0.2812 | core extracted | met |
+| Peak kickback at the PMT input pin, driven through 50 ohm | at most 4 mV | 0.8678 | 0.7161 | 1.497 | core extracted | met |
+| Test-mode thresholds on the extracted slice, 0.25 mV steps, 16-clock window, against a transistor bisection of each trip point | at most 1 mV | 0.0859 | 0.0859 | 0.1172 | core extracted | met |
+| Channel power at 1 GS/s, 1.2 V, 27 C, 0.80 V baseline | at most 10 mW | 4.148 |  |  | core extracted | met |
+| Input-referred noise, rms, estimated from .noise | at most 0.6 mV | 0.2531 | 0.2408 | 0.2728 | schematic, estimate | met (stretch) |
+| Model's test-mode thresholds against the transistors' trip points, worst difference | at most 1 mV | 0.0536 | 0.0871 | 0.0596 | model against core extracted | met |
 | Self-checking sequencer bench around the model, failed checks | at most 0 count | 0 |  |  | RTL in Icarus | met |
 | Self-checking sequencer bench, checks made | at least 100 count | 14632 |  |  | RTL in Icarus | met |
 | Outputs unknown after reset, Icarus | at most 0 count | 0 |  |  | RTL in Icarus | met |
@@ -86,10 +86,13 @@ Every row of the specification is given below with its figure at each corner. Th
 | Sequencer setup slack, fast corner, 5% derate | at least 0 ns | 0.79 |  |  | routed, OpenSTA | met |
 | Sequencer hold slack, fast corner, 5% derate | at least 0 ns | 0.1242 |  |  | routed, OpenSTA | met |
 | Sequencer detailed-route violations | at most 0 count | 0 |  |  | routed, OpenSTA | met |
-| PMT pin with a 150 mV step between two samples of one phase, running clocks less stopped clocks | at most 4 mV | 0.8015 | 0.6194 | 1.334 | core extracted | met |
-| Drawn core, trip-point shift after an opposite decision of 50 mV by both slices, extracted | at most 1 mV | 0.528 | 0.7881 | 0.3464 | core extracted | met |
+| PMT pin with a 150 mV step between two samples of one phase, running clocks less stopped clocks | at most 4 mV | 0.9176 | 0.7435 | 1.536 | core extracted | met |
+| taps 1, 4 and 7 at every sampling instant from one period after either edge of a 150 mV pulse, against their idle level | at most 0.5 mV | 0.0074 | 0.0095 | 0.0145 | core extracted | met |
+| static error of the worst tap from the ladder's .op, 1 ohm reference sources | at most 0.5 mV | 0.3891 | 0.3586 | 0.4248 | ladder schematic, .op | met |
+| Aperture at taps 1, 4 and 7 on a 150 mV/ns edge through 50 ohm, clock path included, largest distance from the channel judge's aperture | at most 50 ps | 12.5 | 34.12 | 15.47 | core extracted | met |
+| Drawn core, trip-point shift after an opposite decision of 50 mV by both slices, extracted | at most 1 mV | 0.2344 | 0.4219 | 0.1406 | core extracted | met |
 
-The table was generated from CI run of commit 42c88fc in a fresh clone: signoff run of signoff/tekflash.toml and signoff/tf_core.toml.
+The table was generated from CI run of commit d031d62 in a fresh clone: signoff run of signoff/tekflash.toml and signoff/tf_core.toml.
 <!-- end of generated results -->
 
 The noise figure comes from .noise of the preamplifier and of SA1 at the start of its integration, both integrated up to 1/(2 x 150 ps) and referred through the preamplifier's gain. It is an estimate, because ngspice has no periodic noise analysis, and its bench holds the schematic blocks.
@@ -104,33 +107,33 @@ The preamplifier's design figures from the preamp bench (`signoff sim signoff/te
 
 The tail is 32 um in 16 fingers on a two-finger diode and keeps its saturation at every judged corner. The conducting device of a fully steered pair sits in triode, where it decides nothing, but the device that carries the 20 mV case (bus 20 mV above tap 1) is 18 to 20 mV short at tt and ss_cold, and the case is listed in signoff/pending.
 
-The corner crossings that the judged corners leave out were run once for each block's shortest bench, outside CI, on the schematic. The record of the corner crossings gives every figure and command, and the summary is given below.
+The corner crossings that the judged corners leave out were run once for each block's shortest bench, outside CI, with the core extracted wherever a bench holds it. The record of the corner crossings gives every figure and command, and the summary is given below. The figures come from commit 5662288, except the two hysteresis figures marked final, which were run again on the final drawing of the preamplifier outputs.
 
-| Crossing | Decision (5 mV) | Hysteresis | Preamplifier gain, least | Kickback |
+| Crossing | Decision (5 mV), slower end | Whole-channel hysteresis | Preamplifier gain, least | Kickback |
 |---|---|---|---|---|
-| ss, 85 C, 1.08 V | 0.820 ns | 0.25 mV | 2.45 (target 3.5) | |
-| ff, -40 C, 1.32 V | 0.328 ns | 0.06 mV | 5.00 | |
-| ff, 85 C, 1.08 V | 0.510 ns | 0.07 mV | 1.78 (target 3.5) | 0.72 mV |
-| sf, -40 C, 1.08 V | 0.647 ns | 0.10 mV | 3.69 | |
-| sf, 85 C, 1.32 V | 0.396 ns | 0.13 mV | 3.43 (target 3.5) | |
-| fs, -40 C, 1.08 V | 0.639 ns | 0.13 mV | 3.06 (target 3.5) | |
-| fs, 85 C, 1.32 V | 0.392 ns | 0.17 mV | 3.67 | |
-| ss with bcs passives, -40 C | 0.823 ns | 0.30 mV | 3.57 | |
-| ff with wcs passives, 85 C | 0.332 ns | 0.30 mV | 3.83 | 2.17 mV |
+| ss, 85 C, 1.08 V | 0.725 ns | 0.66 mV (final) | 2.48 (target 3.5) | 0.84 mV |
+| ff, -40 C, 1.32 V | 0.291 ns | 0.38 mV | 4.93 | 1.36 mV |
+| ff, 85 C, 1.08 V | 0.448 ns | 0.38 mV | 1.80 (target 3.5) | 1.31 mV |
+| sf, -40 C, 1.08 V | 0.571 ns | 0.47 mV | 3.67 | 1.08 mV |
+| sf, 85 C, 1.32 V | 0.353 ns | 0.66 mV | 3.52 | 1.02 mV |
+| fs, -40 C, 1.08 V | 0.561 ns | 0.66 mV | 3.06 (target 3.5) | 1.23 mV |
+| fs, 85 C, 1.32 V | 0.349 ns | 0.75 mV | 3.72 | 0.93 mV |
+| ss with bcs passives, -40 C | 0.729 ns | 0.47 mV | 3.56 | 0.77 mV |
+| ff with wcs passives, 85 C | 0.293 ns | 0.75 mV (final) | 3.86 | 1.72 mV |
 
-Every crossing meets the decision, hysteresis and kickback rows on the schematic. The preamplifier's gain misses its 3.5 target at four crossings, where the pair runs out of headroom on tap 1 and the tail current falls with the supply and the temperature. Three attempts at the bias reached at best 3.04 at ff, 85 C and 1.08 V (corner crossings record, section 6.3), and the case is listed in signoff/pending.
+Every crossing meets the decision, hysteresis and kickback rows, and the aperture row with the final drawing (section 5). The preamplifier's gain misses its 3.5 target at three crossings, where the pair runs out of headroom on tap 1 and the tail current falls with the supply and the temperature. Three attempts at the bias reached at best 3.04 at ff, 85 C and 1.08 V (corner crossings record, section 6.3), and the case is listed in signoff/pending.
 
 ## 5. Aperture delay
 
-The channel bench judges every corner with one aperture delay of -280 ps, so the code at each clock edge is compared with the PMT source 280 ps before the pin edge. The aperture bench (`signoff sim signoff/tekflash.toml aperture --corner C --samples 0`, extracted core) gives the clock path less the preamplifier's lag behind the source on a 150 mV/ns edge, for taps 1 and 7, listed below.
+The channel bench judges every corner with one aperture delay of -234 ps, so the code at each clock edge is compared with the PMT source 234 ps before the pin edge. The number is given once, in the channel's sign-off configuration, and the channel bench, the aperture bench, the model's pulse record and this datasheet's plots read it there. The aperture bench gives the clock path from the CKB pin to slice B's SA1 clock less the preamplifier's lag behind the source on a 150 mV/ns edge, for taps 1, 4 and 7. Each tap is read on the half whose slice is in reset through the crossing, which is when the half tracks the bus. The figures of the CI run of commit d031d62 are listed below.
 
-| Corner | Clock path | Lag at tap 1 | Lag at tap 7 | Aperture at tap 1 | Aperture at tap 7 |
-|---|---|---|---|---|---|
-| tt | 61 ps | 350 ps | 395 ps | -289 ps | -334 ps |
-| ss_cold | 88 ps | 382 ps | 484 ps | -294 ps | -395 ps |
-| ff_hot | 47 ps | 325 ps | 342 ps | -279 ps | -296 ps |
+| Corner | Clock path | Lag at tap 1, 4 and 7 | Aperture at tap 1, 4 and 7 |
+|---|---|---|---|
+| tt | 61 ps | 289, 294 and 307 ps | -229, -233 and -247 ps |
+| ss_cold | 88 ps | 319, 326 and 356 ps | -231, -238 and -268 ps |
+| ff_hot | 47 ps | 265, 269 and 276 ps | -219, -222 and -230 ps |
 
-The range runs from -279 to -395 ps, against -235 to -322 ps on the schematic core, because the drawn wiring on the preamplifier outputs adds to their lag. The -280 ps of the judge lies within 115 ps of every value, and the channel rows are met with it at every corner (section 4). The widest spread is at ss_cold, where tap 7 is reached 100 ps later than tap 1.
+The judged corners span -219 to -268 ps and the corner crossings -196 to -270 ps (corner crossings record, section 6.5), so -234 ps lies within 34 ps of every judged figure and 38 ps of every crossing, against the 50 ps of the project row aperture_error. That row is derived from the LSB: 50 ps is 7.5 mV on a 150 mV/ns edge, which with a 3-sigma offset of 9.75 mV and 3 mV of systematic error keeps a sample within 20 mV. The widest spread is at ss_cold, where the mux's PMOS has the least gate drive near tap 7. The mux's PMT gate is 120 um for that reason.
 
 ## 6. Test mode and extractor
 
@@ -176,25 +179,25 @@ The model gives each slice's test-mode threshold as
 
     threshold(k, phase) = VRT - k (VRT - VRB) / 8 + ladder_error(k) + offset(k, phase)
 
-for a descending staircase. An ascending staircase adds hysteresis(k, phase), the trip-point shift after a decision of 1. The noise estimate sets the slope of the counts, and a slice whose hysteresis exceeds its noise latches once a noisy 1 falls inside its band, which lifts the reading of a window slightly above the noiseless trip point. The model bench takes the parameters from block runs at the same corner: the ladder's .op with its 10 ohm references, tf_core bisected at each of the seven tap voltages in both directions (the offset moves with the common mode), and the noise bench's .noise. It then runs the tester's procedure on the model, bisects the transistors on the full test path (tester pin, mux, ladder and extracted core) at taps 1, 4 and 7 for both phases, and prints the worst difference as model.error_mv.
+for a descending staircase. An ascending staircase adds hysteresis(k, phase), the trip-point shift after a decision of 1. The noise estimate sets the slope of the counts, and a slice whose hysteresis exceeds its noise latches once a noisy 1 falls inside its band, which lifts the reading of a window slightly above the noiseless trip point. The model bench takes the parameters from block runs at the same corner: the ladder's .op with its 1 ohm references, tf_core bisected at each of the seven tap voltages in both directions (the offset moves with the common mode), and the noise bench's .noise. It then runs the tester's procedure on the model, bisects the transistors on the full test path (tester pin, mux, ladder and extracted core) at taps 1, 4 and 7 for both phases, and prints the worst difference as model.error_mv.
 
-The parameters of the three corners are committed in tekflash/parameters, as the model bench wrote them (`signoff sim signoff/tekflash.toml model --corner C --samples 0` on the compact drawing), and are summarised below. The bisections resolve 0.1 mV, so each offset and hysteresis is known to about 0.05 mV. With no mismatch every core is alike, and the slices differ by their tap's common mode and phase only.
+The parameters of the three corners are committed in tekflash/parameters, as the model bench wrote them in the CI run of commit d031d62 (`make model-parameters` from that run), and are summarised below. The bisections resolve 0.1 mV, so each offset and hysteresis is known to about 0.05 mV. With no mismatch every core is alike, and the slices differ by their tap's common mode and phase only.
 
 | Corner | Offset | Hysteresis | Ladder error | Noise | model.error_mv | Model trip against transistors |
 |---|---|---|---|---|---|---|
-| tt | -0.50 to 0.00 mV | 0.08 to 0.36 mV | -0.42 to 0.42 mV | 0.254 mV | 0.278 mV | 0.143 mV |
-| ss_cold | -0.69 to -0.10 mV | 0.17 to 0.64 mV | -0.38 to 0.38 mV | 0.238 mV | 0.342 mV | 0.048 mV |
-| ff_hot | -0.30 to 0.20 mV | -0.02 to 0.17 mV | -0.46 to 0.46 mV | 0.276 mV | 0.232 mV | 0.143 mV |
+| tt | -0.05 to 0.14 mV | 0.02 mV | -0.39 to 0.39 mV | 0.253 mV | 0.054 mV | 0.031 mV |
+| ss_cold | -0.33 to -0.14 mV | 0.11 to 0.20 mV | -0.36 to 0.36 mV | 0.241 mV | 0.087 mV | 0.031 mV |
+| ff_hot | -0.05 to 0.23 mV | -0.08 to 0.02 mV | -0.42 to 0.42 mV | 0.273 mV | 0.060 mV | 0.031 mV |
 
-The model's test-mode threshold lies up to 0.34 mV from the transistors' noiseless trip point, mostly because the noise and hysteresis lift the tester's reading and the fine staircase resolves 0.25 mV. The noiseless model trip lies within 0.15 mV of the transistors'.
+The model's test-mode threshold lies up to 0.09 mV from the transistors' noiseless trip point, because the noise lifts the tester's reading and the fine staircase resolves 0.25 mV. The noiseless model trip lies within 0.03 mV of the transistors'. With the fast ladder and the final drawing every model parameter is under 0.5 mV, so this agreement alone shows little, and the model is not yet compared with the transistors under mismatch.
 
-`make model` runs 100 000 pulses of the channel bench's shapes (3 ns at half height, 10 to 150 mV, 1 ns edges) at random arrival phases through each corner's parameters, with a seeded noise draw for every decision, and judges each sampling instant as the channel bench does, with the -280 ps aperture. Its record from the committed parameters is given below. The 1 LSB errors fall on the pulse edges, where the input crosses a tap within the slice's offset and noise of the sampling instant.
+`make model` runs 100 000 pulses of the channel bench's shapes (3 ns at half height, 10 to 150 mV, 1 ns edges) at random arrival phases through each corner's parameters, with a seeded noise draw for every decision, and judges each sampling instant as the channel bench does, with the judge's aperture of -234 ps. Its record from the committed parameters is given below. The 1 LSB errors fall on the pulse edges, where the input crosses a tap within the slice's offset and noise of the sampling instant.
 
 | Corner | Pulses | Instants | Worst code error | Instants 1 LSB off | 2 LSB or more | Bubbles |
 |---|---|---|---|---|---|---|
-| tt | 100 000 | 1 200 000 | 1 LSB | 3383 | 0 | 0 |
-| ss_cold | 100 000 | 1 200 000 | 1 LSB | 3543 | 0 | 0 |
-| ff_hot | 100 000 | 1 200 000 | 1 LSB | 2950 | 0 | 0 |
+| tt | 100 000 | 1 200 000 | 1 LSB | 2243 | 0 | 0 |
+| ss_cold | 100 000 | 1 200 000 | 1 LSB | 2845 | 0 | 0 |
+| ff_hot | 100 000 | 1 200 000 | 1 LSB | 2450 | 0 | 0 |
 
 ## 8. Sequencer
 
@@ -204,7 +207,7 @@ The routed sequencer is timed by OpenSTA with its extracted parasitics, one libr
 
 ## 9. Layout
 
-The drawn core is tf_core: the bias cell, the preamplifier and both slices of one threshold. The preamplifier's pair is a cross-quad with dummies, its rppd loads are interleaved, and the SA1 pairs of the two slices share one common-centroid row pair. The slices are mirror images about the centre line. The layout is drawn by a KLayout script placing the kit's PCells, and passes the kit's DRC and LVS through `signoff run signoff/tf_core.toml`.
+The drawn core is tf_core: the bias cell, the preamplifier and both slices of one threshold. The preamplifier's pair is a cross-quad with dummies, its rppd loads are interleaved, and the SA1 pairs of the two slices share one common-centroid row pair. The slices are mirror images about the centre line. The layout is drawn by a KLayout script placing the kit's PCells, and passes the kit's DRC and LVS through `signoff run signoff/tf_core.toml`. The core measures 66.3 um by 148.0 um (9816 um2 in the CI run of commit d031d62). Each slice's two preamplifier outputs run on their own track spans with their spines 4.8 um apart and the VP cascodes outside the VN cascodes, which leaves 0.70 fF between slice A's outputs and 0.78 fF between slice B's, and each slice's output-side load segments sit on its own side of the load row. Slice B's VPB carries 18 um of extra track and slice A's VPA 6 um, set on each slice's systematic offset.
 
 ![tf_core layout](tf_core_layout.png)
 
@@ -222,29 +225,31 @@ The plots below are made by `make datasheet` from the sign-off run of the channe
 
 ## 11. Run time
 
-Each bench's time is given below. The figures come from the run folders of one `bash .ci/run` in a fresh clone of commit 29308f5 with an empty HOME, pinned to two cores (`taskset -c 6,7`), as the time between a run's deck and its log. signoff ran two simulations side by side on the two cores and every ngspice run is one thread, so each figure is close to the run's CPU time. The last column gives the runs that one sign-off run makes of the bench.
+Each bench's time is given below. The figures come from the run folders of the CI run of commit d031d62 on eight cores, as the time between a run's deck and its log. Every ngspice run is one thread and signoff ran at most eight side by side, so each figure is close to the run's CPU time. The last column gives the runs that one sign-off run makes of the bench.
 
 | Bench | tt | ss_cold | ff_hot | Runs in a sign-off run |
 |---|---|---|---|---|
-| channel | 388 s | 389 s | 371 s | 3 corners |
-| offset, one sample | 17 s | 15 s | 20 s | 30 samples at 3 corners |
-| decision, -40 C and 85 C | | 21 and 17 s | | ss_cold |
-| hysteresis | 47 s | 44 s | 49 s | 3 corners |
-| kickback | 178 s | 182 s | 221 s | 3 corners |
-| kickstep | 253 s | 226 s | 210 s | 3 corners |
-| power | 183 s | | | tt |
-| noise | 1 s | 2 s | 1 s | 3 corners |
-| testmode | 808 s | 781 s | 703 s | 3 corners |
-| model | 315 s | 317 s | 324 s | 3 corners |
+| channel | 379 s | 371 s | 363 s | 3 corners |
+| offset, one sample | 19 s | 16 s | 18 s | 30 samples at 3 corners |
+| decision, -40 C and 85 C | | 17 and 18 s | | ss_cold |
+| hysteresis, two whole channels | 714 s | 670 s | 730 s | 3 corners |
+| kickback | 150 s | 137 s | 150 s | 3 corners |
+| kickstep | 159 s | 148 s | 157 s | 3 corners |
+| aperture | 121 s | 128 s | 134 s | 3 corners |
+| power | 191 s | | | tt |
+| noise | 1 s | 1 s | 1 s | 3 corners |
+| testmode | 483 s | 486 s | 471 s | 3 corners |
+| model | 332 s | 319 s | 343 s | 3 corners |
 | sequencer | 1 s | | | one |
-| flow | 74 s | | | one |
-| five faults | | | | 132 s in all |
+| flow | 71 s | | | one |
+| drawn core's hysteresis, tf_core | 98 s | 85 s | 100 s | 3 corners, and again in its fault |
 
-The whole runs are given below. CPU time is user plus system time of every process of the run, as /usr/bin/time reports it.
+The whole runs are given below. CPU time is user plus system time of every process of the run, as /usr/bin/time reports it. Each run is `bash .ci/run` in a fresh clone with an empty HOME, so it holds both configurations with their faults, the Python tests and the builds.
 
 | Run | Cores | Commit | Wall time | CPU time |
 |---|---|---|---|---|
-| `bash .ci/run` in a fresh clone (both configurations, the Python tests and the builds) | 8 | 42c88fc | 42 min 34 s | 16 563 s |
-| `bash .ci/run` in a fresh clone with an empty HOME, pinned to two cores | 2 | 29308f5 | 69 min 32 s | 8080 s |
+| `bash .ci/run`, pinned to two cores (`taskset -c 6,7`) | 2 | 29308f5 | 69 min 32 s | 8080 s |
+| `bash .ci/run`, pinned to two cores | 2 | 05eba81 | 71 min 44 s | 8258 s |
+| `bash .ci/run` | 8 | d031d62 | 24 min 0 s | 9547 s |
 
-The 2-core run was made while other simulations ran on the remaining six cores. It holds both configurations, the five faults, the Python tests and the builds, and takes 69 min 32 s against the 100 minutes that leave margin under CI's 120-minute limit. Each trip-point bisection runs as one transient that stops at each read, alters the trial level and resumes, every command bench runs its simulations one after another from a bracket of a few mV, and each transient holds only the periods that its figure needs. The 8-core figure is from before these changes.
+The two-core runs were made while other simulations ran on the remaining six cores. The run of 05eba81 holds the whole-channel hysteresis bench, but its model bench stopped early at ss_cold on the noise deck's operating point, which the latches' start values mended in d031d62. Commit d031d62, the final design, has not been timed on two cores. Its 9547 s of CPU time spread over two cores give 80 minutes at best, within the 100 minutes that leave margin under CI's 120-minute limit, but that figure is an estimate, not a measurement. Each trip-point bisection runs as one transient that stops at each read, alters the trial level and resumes, every command bench runs its simulations one after another from a bracket of a few mV, the three whole-channel transients use KLU, which gave the same figures in two thirds of the time, and each transient holds only the periods that its figure needs.

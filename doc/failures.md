@@ -153,7 +153,16 @@ Each attempt below was judged on the whole-channel bench with the core extracted
 | 1 | ladder of eight 38.3 ohm segments from 1 ohm references | 1.03 mV (0.75, 0.94, 1.03) | 2.19 mV (1.13, 1.44, 2.19) | 0.56 mV (0.56, 0.56, 0.47) |
 | 2 | attempt 1 with the preamplifier's tail at 32 um in 16 fingers and each slice's output-side load segments on its own side | 0.84 mV (0.66, 0.75, 0.84) | 2.06 mV (1.03, 1.31, 2.06) | |
 | 3 | attempt 2 with the mux's PMT gate PMOS at 120 um | 0.66 mV (0.56, 0.66, 0.66) | 1.13 mV (0.84, 1.03, 1.13) | 0.47 mV (0.38, 0.47, 0.38) |
+| 4 | attempt 3 with each slice's two preamplifier outputs drawn apart (separate track spans, spines 4.8 um apart, VP cascodes outside, SA1 gate tracks shortened), 0.70 and 0.78 fF between them in place of 1.91 and 2.25 fF | 0.47 mV (0.28, 0.47, 0.38) | 0.75 mV (0.56, 0.66, 0.75) | 0.28 mV (0.28, 0.28, 0.19) |
 
 The fast ladder took the taps' share from 4.4 mV to 0.1 to 0.35 mV at ss_cold, and the kickstep bench's tap shift to 0.009 mV. The node differences that the bench prints at the judged instant then placed the rest at ss_cold. In attempt 1 the bus at tap 7 was still 1.98 mV apart between the two copies, beyond their trial levels, because the mux's PMOS has only 0.61 to 0.66 V of gate drive there and the bus carries 0.72 pF (150 fF from the mux, 72 fF from each core, 60 fF of wire, from an AC probe of the bus at ss_cold). Attempt 3 halved the mux's resistance and left 0.45 mV on the bus at tap 7. What remains is the core's own recovery. A waveform run at ss_cold, tap 4, showed slice A's preamplifier outputs still 3.8 and 4.4 mV from their final difference when SA1 samples, 1.1 ns after the trial level arrives, with a recovery time constant of about 215 ps on the extracted core against 155 ps on the schematic. The core alone on its own fast tap gives 0.68 mV at ss_cold, where 0.33 mV is left on the schematic core. The extra lies mostly in the 2 fF between each slice's two preamplifier outputs in the drawing (tf_core's hysteresis bench with that capacitor deleted from the extraction reads 0.38 mV).
 
-A throwaway trial outside the project, on the schematic core alone with a PMOS switch across each half's outputs closed for 450 ps after its slice's reset, read 0.20 mV against 0.33 mV without it at ss_cold. Such a switch erases the preamplifier's memory of the previous level but puts a clocked device on the preamplifier's outputs, so it is a change to the architecture that is not taken here. The hysteresis row stays listed in signoff/pending at ss_cold with its best figure.
+Attempt 4 is drawn. The drawn core alone then reads 0.23, 0.42 and 0.14 mV at tt, ss_cold and ff_hot (signoff run of signoff/tf_core.toml), its systematic offset -0.02 mV at tt and -0.32 mV at ss_cold, and its decision 0.727 and 0.706 ns at ss_cold. Slice B needs 18 um of extra track on VPB to hold its offset, because VNB's Metal4 drop runs over slice A's drain straps, and the two outputs of a slice no longer carry equal totals (6.2 against 7.2 fF on slice A). At the crossings the whole channel read 0.66 mV at ss, 85 C and 0.75 mV at ff, 85 C with wcs passives, where attempt 3 had missed with 1.13 and 1.22 mV. Attempts 1 to 3 were run at the corners shown, with the three-tap search over 4 mV in 7 steps at ss_cold in attempt 1 and over 3 mV in 6 steps elsewhere, a step of 0.06 to 0.09 mV on each trip point.
+
+A throwaway trial outside the project, on the schematic core alone with a PMOS switch across each half's outputs closed for 450 ps after its slice's reset, read 0.20 mV against 0.33 mV without it at ss_cold. Such a switch erases the preamplifier's memory of the previous level but puts a clocked device on the preamplifier's outputs, a change to the architecture that was not needed once attempt 4 met the row.
+
+The drawing also moved the apertures. With the preamplifier outputs lighter, the aperture bench reads -218 to -268 ps over taps 1, 4 and 7 at the judged corners and -196 to -270 ps at the crossings, against -238 to -293 ps after attempt 3, so the judge's aperture moved from -266 to -234 ps, where a crossing at ss_cold with bcs passives had read 52 ps at -266 ps.
+
+## 19. Offset sigma after the channel's fourth revision
+
+The CI run of commit d031d62 gave an offset sigma of 3.30, 3.17 and 3.59 mV at tt, ss_cold and ff_hot over 30 samples, against 2.95, 2.75 and 3.25 mV before the fast ladder, the wider tail and the redrawn outputs. The binding row of 5 mV holds, and the 3 mV stretch row is now missed at every corner. The taps contribute a sigma of 0.10 mV in the same samples. The redrawn core's extraction lists its devices in another order, so the kit draws other random numbers for them, and a sigma over 30 samples carries about 13 % of spread. The cause has not been separated yet, and the case is listed in signoff/pending.
