@@ -220,7 +220,7 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - Command benches started four ngspice runs each inside the sign-off's own parallel runs.
      - minor
      - Every command bench runs its simulations one after another.
-     - Whole CI run pinned to two cores: 69 min 32 s on 29308f5 (datasheet, section 11).
+     - Whole CI run pinned to two cores: 69 min 32 s on 29308f5, and 64 min 57 s on ab4ca2e with the whole-channel hysteresis bench (datasheet, section 11).
    * - R32
      - A fast ladder alone leaves the drawn core's own hysteresis and a part that the other cores add.
      - serious
@@ -235,7 +235,7 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - Revision 4 would add at least 5700 s of CPU to the whole run.
      - serious
      - Bisections in one transient, brackets of a few mV, KLU in the three whole-channel transients, a shorter test-mode staircase, and the hysteresis fault aimed at the drawn core's short row.
-     - The whole-channel hysteresis bench takes 630 to 700 s a corner. The whole run on two cores is given in the datasheet, section 11.
+     - The whole-channel hysteresis bench takes 630 to 730 s a corner. The whole CI run of ab4ca2e pinned to two cores took 64 min 57 s and 7493 s of CPU (datasheet, section 11), within 100 minutes.
    * - R40
      - More tap capacitance slows a fast ladder.
      - minor

@@ -251,5 +251,6 @@ The whole runs are given below. CPU time is user plus system time of every proce
 | `bash .ci/run`, pinned to two cores (`taskset -c 6,7`) | 2 | 29308f5 | 69 min 32 s | 8080 s |
 | `bash .ci/run`, pinned to two cores | 2 | 05eba81 | 71 min 44 s | 8258 s |
 | `bash .ci/run` | 8 | d031d62 | 24 min 0 s | 9547 s |
+| `bash .ci/run`, pinned to two cores | 2 | ab4ca2e | 64 min 57 s | 7493 s |
 
-The two-core runs were made while other simulations ran on the remaining six cores. The run of 05eba81 holds the whole-channel hysteresis bench, but its model bench stopped early at ss_cold on the noise deck's operating point, which the latches' start values mended in d031d62. Commit d031d62, the final design, has not been timed on two cores. Its 9547 s of CPU time spread over two cores give 80 minutes at best, within the 100 minutes that leave margin under CI's 120-minute limit, but that figure is an estimate, not a measurement. Each trip-point bisection runs as one transient that stops at each read, alters the trial level and resumes, every command bench runs its simulations one after another from a bracket of a few mV, the three whole-channel transients use KLU, which gave the same figures in two thirds of the time, and each transient holds only the periods that its figure needs.
+The runs of 29308f5 and 05eba81 were made while other simulations ran on the remaining six cores, and the run of ab4ca2e on an otherwise idle machine. The run of 05eba81 holds the whole-channel hysteresis bench, but its model bench stopped early at ss_cold on the noise deck's operating point, which the latches' start values mended in d031d62. Commit ab4ca2e holds the design and benches of d031d62 with only documents and model parameters changed, and its two-core run of 64 min 57 s stays within the 100 minutes that leave margin under CI's 120-minute limit. Each trip-point bisection runs as one transient that stops at each read, alters the trial level and resumes, every command bench runs its simulations one after another from a bracket of a few mV, the three whole-channel transients use KLU, which gave the same figures in two thirds of the time, and each transient holds only the periods that its figure needs.
