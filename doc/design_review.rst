@@ -39,8 +39,8 @@ The plan was read by reviewers with no part in it, who worked concrete cases thr
    * - R5
      - A 50 ohm reference source moves the end taps by 12 mV.
      - serious
-     - Benches drive VRT and VRB through 10 ohm, and the ladder is 2.9 kohm.
-     - The offset bench prints the tap error beside the offset: -0.11 mV at tt in the sign-off run. The model bench takes every tap from the ladder's .op with the 10 ohm sources: at most 0.42 mV of tap error at tt, 0.38 mV at ss_cold and 0.46 mV at ff_hot (model parameters written by the model bench).
+     - The datasheet requires a buffered reference of at most 1 ohm at each end of the ladder, route included, and every bench drives VRT and VRB through 1 ohm. The ladder is eight 38.3 ohm segments.
+     - The offset bench prints tap 4's error beside the offset: -0.27 to 0.15 mV at tt over its 30 samples, and -0.27 to 0.16 mV at ss_cold and ff_hot. The model bench takes every tap from the ladder's .op with the 1 ohm sources, and the project row tap_error holds the worst tap: 0.39 mV at tt, 0.36 mV at ss_cold and 0.42 mV at ff_hot, against 0.5 mV. Both from the CI run of ab4ca2e pinned to two cores.
    * - R6
      - A fine test-mode sweep of 40 steps would take 40 minutes of one ngspice run.
      - serious
@@ -160,7 +160,7 @@ With one output pair shared by the slices, slice B resets on the edge on which s
      - A 6 kohm output node carries about twice the common-mode kick, which can take a steered cascode out of saturation at ff_hot.
      - serious
      - None beyond R16. The kick through the preamplifier was measured, and the kickback bench prints the least cascode drain-source voltage during the kicks.
-     - Kickback bench: the pin peak stays within the row (1.87 mV at ff_hot on the schematic core, 1.32 mV on the extracted compact core in the sign-off run), while the steered cascode's drain-source voltage falls to 0.011 V on the schematic core and 0.023 V on the extracted channel-and-spine drawing for about 100 ps after each edge at ff_hot (0.067 V at tt, extracted). The finding holds as a loss of margin, with no row failing.
+     - Kickback bench on the extracted core in the CI run of ab4ca2e pinned to two cores: the pin peak stays within the row (0.87 mV at tt, 0.72 mV at ss_cold, 1.50 mV at ff_hot), while the steered cascode's least drain-source voltage through the clock edges is 0.067 V at tt, 0.149 V at ss_cold and 0.017 V at ff_hot, for about 100 ps after each edge. The finding holds as a loss of margin, with no row failing.
    * - R18
      - Each pair's bandwidth at ss_cold conflicts with the load-offset line at 6 kohm.
      - minor

@@ -117,6 +117,13 @@ def main():
     power_w = read_power(reports / "6_finish.rpt", POWER_CORNER)
     figures["power_mw"] = power_w * 1e3
 
+    # Routed block
+    final = logs / "6_report.json"
+    figures["cells"] = int(read_metric(final, "finish__design__instance__count__stdcell"))
+    figures["flip_flops"] = int(read_metric(final, "finish__design__instance__count__class:sequential_cell"))
+    figures["cell_area_um2"] = float(read_metric(final, "finish__design__instance__area__stdcell"))
+    figures["die_area_um2"] = float(read_metric(final, "finish__design__die__area"))
+
     # Run time
     wall = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -129,6 +136,10 @@ def main():
         print(f"{name} = {figures[name]:.4f}")
     print(f"route_violations = {figures['route_violations']}")
     print(f"power_mw = {figures['power_mw']:.3f}")
+    for name in ("cells", "flip_flops"):
+        print(f"{name} = {figures[name]}")
+    for name in ("cell_area_um2", "die_area_um2"):
+        print(f"{name} = {figures[name]:.0f}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,9 @@
 # ============================================================================
 
 import importlib.util
+import json
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -190,3 +193,13 @@ def test_parse_refuses_garbled_output(text, message):
 def test_missing_parameter_file_fails(tmp_path, capsys):
     assert sequencer.main([str(tmp_path / "absent.json"), "--dir", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+# ============================================================================
+# Committed case
+# ============================================================================
+
+def test_parameters_case_is_its_generators_output():
+    result = subprocess.run([sys.executable, str(ROOT / "tests/cases/sequencer_parameters.py")],
+                            capture_output=True, text=True, check=True)
+    assert json.loads(result.stdout) == json.loads(PARAMETERS.read_text())
