@@ -11,7 +11,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 PULSES  ?= 100000
 
-# the channel judge's aperture, given once in the channel's configuration
+# channel judge's aperture
 APERTURE_PS = $(shell $(PYTHON) -c "import tomllib; print(tomllib.load(open('$(CONFIG)', 'rb'))['vars']['aperture_ps'])")
 
 .PHONY: typ corners mc testmode model model-parameters datasheet sequencer flow test cosim layout layout-picture
@@ -37,7 +37,7 @@ mc: layout
 sequencer:
 	signoff sim $(CONFIG) sequencer --corner tt --out build/signoff/sequencer
 
-# all fourteen slices through the test mode, the model's thresholds beside
+# all fourteen slices
 testmode: layout
 	signoff sim $(CONFIG) testmode_sweep --corner $(CORNER) --samples 0 --out build/testmode
 
@@ -47,7 +47,7 @@ testmode: layout
 
 PARAMETERS := $(foreach corner,$(CORNERS),tekflash/parameters/$(corner).json)
 
-# pulse record of the channel bench's shapes through each corner's parameters
+# model pulse record
 model: $(PARAMETERS)
 	$(PYTHON) -m tekflash.model $(PARAMETERS) --pulses $(PULSES) --seed 1 --aperture-ps $(APERTURE_PS)
 

@@ -9,7 +9,7 @@ tekflash channel bench
 
 .include benches/channel_fixture.spice
 
-* pulses of 10 to 150 mV, 3 ns at half height, 1 ns edges, a quarter period apart in phase
+* PMT pulses
 Vsrc  src   0     PWL(
 + 0n 0.800  6n 0.800  7n 0.790  9n 0.790
 + 10n 0.800  15.5n 0.800  16.5n 0.770  18.5n 0.770

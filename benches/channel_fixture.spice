@@ -17,7 +17,7 @@ Vrb   vrbs  0     0.640
 Rrt   vrts  vrt   1
 Rrb   vrbs  vrb   1
 
-* clocks, 500 MHz, complementary, 50 ohm with 50 ps edges
+* clocks
 Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
 Vckb  ckbs  0     PULSE({vdd} 0 1n 50p 50p 0.95n 2n)
 Rcka  ckas  cka   50

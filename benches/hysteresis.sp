@@ -10,7 +10,7 @@ tekflash hysteresis bench
 * supplies
 Vdd   vdd   0     {vdd}
 
-* clocks, both low until the first CKA edge, each copy through its own 50 ohm
+* clocks
 Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
 Vckb  ckbs  0     PULSE(0 {vdd} 2n 50p 50p 0.95n 2n)
 Rckau ckas  ckau  50
@@ -23,7 +23,7 @@ Rckbd ckbs  ckbd  50
 * 0.4 ns before the edge, ahead of the return at 1.9 ns. Slice A's second
 * decision is judged at the 3 ns edge.
 
-* first copy: previous decisions 50 mV above the trial level
+* copy deciding above
 Vrtu  vrtsu 0     0.800
 Vrbu  vrbsu 0     0.640
 Rrtu  vrtsu vrtu  1
@@ -39,7 +39,7 @@ XU    pmtu testu tenu vrtu vrbu ckau ckbu
 + uqa1 uqa2 uqa3 uqa4 uqa5 uqa6 uqa7 uqb1 uqb2 uqb3 uqb4 uqb5 uqb6 uqb7 vdd 0 tekflash
 XLU   uqa1 uqa2 uqa3 uqa4 uqa5 uqa6 uqa7 uqb1 uqb2 uqb3 uqb4 uqb5 uqb6 uqb7 channel_loads
 
-* second copy: previous decisions 50 mV below the trial level
+* copy deciding below
 Vrtd  vrtsd 0     0.800
 Vrbd  vrbsd 0     0.640
 Rrtd  vrtsd vrtd  1

@@ -8,7 +8,7 @@ tekflash kickback bench
 
 .include benches/channel_fixture.spice
 
-* PMT held at baseline for three periods, then each tap level for two
+* PMT levels
 Vsrc  src   0     PWL(
 + 0n 0.800  6n 0.800  6.2n 0.780  10n 0.780
 + 10.2n 0.760  14n 0.760  14.2n 0.740  18n 0.740
@@ -24,7 +24,7 @@ Vsrc  src   0     PWL(
 .options klu
 .tran 2p 34n 0 10p
 
-* last period of each level, and the charge through the source after each edge
+* pin, bus and tap figures
 .control
 run
 set wr_singlescale

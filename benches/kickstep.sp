@@ -14,13 +14,13 @@ Vstp  stps  0     0
 Rsta  stps  cksa  50
 Rstb  stps  cksb  50
 
-* reference copy, same source through its own 50 ohm
+* reference copy
 Rsrs  src   pmts  50
 XSTP     pmts test testen vrt vrb cksa cksb
 + qa1s qa2s qa3s qa4s qa5s qa6s qa7s qb1s qb2s qb3s qb4s qb5s qb6s qb7s vdd 0 tekflash
 XSTPLOAD qa1s qa2s qa3s qa4s qa5s qa6s qa7s qb1s qb2s qb3s qb4s qb5s qb6s qb7s channel_loads
 
-* 150 mV down after the CKA edge at 5 ns and back after the one at 11 ns
+* 150 mV pulse
 Vsrc  src   0     PWL(0 0.800 5.3n 0.800 6.3n 0.650 11.3n 0.650 12.3n 0.800)
 
 .save v(pmt) v(pmts) v(xdut.vref1) v(xdut.vref4) v(xdut.vref7)

@@ -91,7 +91,7 @@ class Timeline:
         self.sel.append(sel)
         self.level.append(level)
 
-        # one draw for each slice and clock, phase A first
+        # decision draws
         draws = self.generator.standard_normal(2 * model.TAPS)
         levels = {"a": self.level[index - 1] if index else level, "b": level}
         words = {"a": 0, "b": 0}
@@ -115,7 +115,7 @@ class Timeline:
         self.idle(periods, self.level[-1], self.sel[-1], self.win[-1])
 
     def decision(self, select, edge):
-        # decision that the window counts on CKA edge `edge`
+        # counted decision
         chosen = select_slice(select)
         if chosen is None:
             return 0
@@ -183,7 +183,7 @@ def expected_outputs(timeline):
                     windows.append(window)
                     window = None
 
-        # reset, asserted half a period after the edge
+        # reset
         if timeline.rstn[edge] == 0:
             if window is not None:
                 window["end"] = "reset"
@@ -241,13 +241,13 @@ def tester_staircases(timeline):
 def special_windows(timeline):
     short, long = WINDOWS[0], WINDOWS[1]
 
-    # unused codes at both ends of the range
+    # unused codes
     for select in UNUSED:
         timeline.hold()
         timeline.step(LOW_LEVEL, select, 0)
         timeline.step(HIGH_LEVEL, select, 0)
 
-    # long windows: full scale, half way on slice b4, an unused code
+    # long windows
     middle = timeline.channel.slice(4, "b").trip(0)
     for level, select in ((LOW_LEVEL, select_code(1, "a")), (middle, select_code(4, "b")),
                           (LOW_LEVEL, 15)):
@@ -258,7 +258,7 @@ def special_windows(timeline):
     timeline.hold()
     timeline.step(LOW_LEVEL, select_code(3, "b"), 0, start_clocks=1)
 
-    # reset in mid-window, then a quiet spell and a normal window
+    # reset in mid-window
     for win, into in ((0, short // 2), (1, long // 2)):
         select = select_code(6, "a")
         timeline.hold()

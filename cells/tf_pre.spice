@@ -26,7 +26,7 @@ XMCNA OUTPA VCAS dpa  VSS  sg13_lv_nmos w=12u l=0.13u ng=2
 XMCPB OUTNB VCAS dnb  VSS  sg13_lv_nmos w=12u l=0.13u ng=2
 XMCNB OUTPB VCAS dpb  VSS  sg13_lv_nmos w=12u l=0.13u ng=2
 
-* loads, two segments each for the common-centroid row
+* split loads
 XRPA1 VDD   rpa  VSS  rppd w=1u l=11.8u                     $ 6 kohm at 100 uA: gain 3.5 to 3.9 over corners
 XRPA2 rpa   OUTPA VSS rppd w=1u l=11.8u
 XRNA1 VDD   rna  VSS  rppd w=1u l=11.8u
@@ -36,7 +36,7 @@ XRPB2 rpb   OUTPB VSS rppd w=1u l=11.8u
 XRNB1 VDD   rnb  VSS  rppd w=1u l=11.8u
 XRNB2 rnb   OUTNB VSS rppd w=1u l=11.8u
 
-* tail, sixteen fingers of the bias diode's two
+* tail
 XMT   s     VBN  VSS  VSS  sg13_lv_nmos w=32u l=1u ng=16  $ half the current a finger: Vdsat 0.25 V at ff_hot under the 0.29 V on tap 7
 
 .ends tf_pre

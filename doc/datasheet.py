@@ -34,13 +34,13 @@ NO_NETLIST = {
     "flow":      "routed, OpenSTA",
 }
 
-# what a bench's figure is, beside the netlist it ran on
+# kind of figure
 NETLIST_PREFIX = {
     "noise": "estimate on ",
     "model": "model against ",
 }
 
-# rows whose figure comes from another netlist than the rest of their bench
+# rows on another netlist
 ROW_NETLISTS = {
     "tap_error": "ladder schematic, .op",
 }
@@ -168,7 +168,7 @@ def kickback(signoff, out, label):
     columns = table(signoff / "spec" / "kickback" / "tt" / "kickback.txt")
     time = columns["time"] * 1e9
     pmt = columns["v(pmt)"]
-    # baseline until 6 ns, then each level for two periods (4 ns)
+    # level windows
     levels = 0.8 - 0.02 * np.clip(np.floor((time - 2.0) / 4.0), 0, 7)
     # The 0.5 ns after each level step is left out, where the source itself moves.
     offset = np.where((time > 6.0) & ((time - 6.0) % 4.0 < 0.5), np.nan, (pmt - levels) * 1e3)
