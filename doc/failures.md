@@ -139,7 +139,7 @@ The planned fault stays entered, as a listed miss, and a second fault with the t
 
 ## 17. Preamplifier gain at the crossings
 
-The preamplifier's gain falls under its 3.5 target at four crossings (corner crossings record, section 6.1). Three changes to the bias and the preamplifier were tried on a copy (the same record, section 6.3): a diode from VCAS to the pair's source, sizes alone, and a PMOS follower of the tap setting VCAS. The best reached 3.04 at ff, 85 C and 1.08 V. The cause is the tail current (VDD - Vgs) / R, under which the saturated gain spreads over a ratio of 1.75 from 1.08 V and 85 C to 1.32 V and -40 C, more than the 1.71 that the target band allows. No attempt was adopted, and the case stays listed.
+The preamplifier's gain falls under its 3.5 target at three crossings, all at 1.08 V. The cause is the tail current (VDD - Vgs) / R, under which the saturated gain spreads over more than the 3.5 to 6 band allows between 1.08 V, 85 C and 1.32 V, -40 C. Three changes to the bias were tried on a copy and none was adopted. The figures and the attempts are in the corner crossings record, sections 2.1 and 6.3, and the case stays listed.
 
 ## 18. The ladder's memory and the whole-channel hysteresis
 
@@ -161,7 +161,7 @@ Attempt 4 is drawn. The drawn core alone then reads 0.23, 0.42 and 0.14 mV at tt
 
 A throwaway trial outside the project, on the schematic core alone with a PMOS switch across each half's outputs closed for 450 ps after its slice's reset, read 0.20 mV against 0.33 mV without it at ss_cold. Such a switch erases the preamplifier's memory of the previous level but puts a clocked device on the preamplifier's outputs, a change to the architecture that was not needed once attempt 4 met the row.
 
-The drawing also moved the apertures. With the preamplifier outputs lighter, the aperture bench reads -218 to -268 ps over taps 1, 4 and 7 at the judged corners and -196 to -270 ps at the crossings, against -238 to -293 ps after attempt 3, so the judge's aperture moved from -266 to -234 ps, where a crossing at ss_cold with bcs passives had read 52 ps at -266 ps.
+The drawing also moved the apertures, so the judge's aperture moved from -266 to -234 ps (design review, R33).
 
 ## 19. Offset sigma after the channel's fourth revision
 
