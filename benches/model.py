@@ -3,19 +3,20 @@
 # model.py  channel model from block runs, against the test path
 # ============================================================================
 
+import argparse
 import json
+import os
+import re
 import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from tekflash import extract, model
+from tekflash.testpath import (HELD_DELAY, LEVEL_DELAY, REFERENCE_R, VRB_LEVEL, VRT_LEVEL,
+                               BenchError, NoTrip, Trip, check_output, environment, includes,
+                               measure_trip, printed, report_time, run_spice, test_path)
 
-from tekflash import extract, model  # noqa: E402
-from testpath import (REFERENCE_R, VRB_LEVEL, VRT_LEVEL, BenchError, NoTrip, Trip,  # noqa: E402
-                      check_output, core_path, environment, includes, measure_trip,
-                      printed, report_time, run_spice, test_path)
+ROOT = Path(__file__).resolve().parent.parent
 
 # ============================================================================
 # Bench settings
@@ -24,11 +25,13 @@ from testpath import (REFERENCE_R, VRB_LEVEL, VRT_LEVEL, BenchError, NoTrip, Tri
 CELLS         = ("tf_ladder", "tf_inmux", "tf_core", "tf_bias", "tf_pre", "tf_slice", "tf_sa1")
 JUDGED_TAPS   = (1, 4, 7)
 PARAMETERS    = "model_parameters.json"
+RECORD        = "model_record.json"
 
 # Bisections: volts below and above the centre. A run that finds no trip
 # point moves on to the wide bracket.
 RESOLUTION    = 0.1e-3
 DOWN          = (3e-3, 3e-3)          # about the tap
+HELD          = (1e-3, 1e-3)          # about the descending trip
 UP            = (0.5e-3, 2.5e-3)      # about the descending trip
 PATH          = (2e-3, 2e-3)          # about the model's trip
 WIDE          = (25e-3, 30e-3)
@@ -80,13 +83,15 @@ print {prints}
     if not current > 0:
         raise BenchError(f"model_ladder.cir: ladder current {current} A is not positive")
     segment = (volts["vrt"] - volts["vrb"]) / (model.SEGMENTS * current)
+    return {tap: (volts[f"vref{tap}"], thevenin(tap, segment))
+            for tap in range(1, model.TAPS + 1)}
 
-    taps = {}
-    for tap in range(1, model.TAPS + 1):
-        above = REFERENCE_R + tap * segment
-        below = REFERENCE_R + (model.SEGMENTS - tap) * segment
-        taps[tap] = (volts[f"vref{tap}"], above * below / (above + below))
-    return taps
+
+def thevenin(tap, segment):
+    """Resistance seen into a tap, each reference source behind REFERENCE_R."""
+    above = REFERENCE_R + tap * segment
+    below = REFERENCE_R + (model.SEGMENTS - tap) * segment
+    return above * below / (above + below)
 
 
 # ============================================================================
@@ -107,11 +112,12 @@ def noise(settings):
 # Trip points
 # ============================================================================
 
-def bisect(settings, name, fixture, phase, centre, bracket, direction):
+def bisect(settings, name, fixture, phase, centre, bracket, direction,
+           level_delay=LEVEL_DELAY):
     """Trip point within the planned bracket, or else within the wide one."""
     for below, above in (bracket, WIDE):
         trip = Trip(name, fixture, phase, centre, centre - below, centre + above,
-                    direction=direction, resolution=RESOLUTION)
+                    direction=direction, resolution=RESOLUTION, level_delay=level_delay)
         try:
             return measure_trip(settings, trip)
         except NoTrip as error:
@@ -121,17 +127,20 @@ def bisect(settings, name, fixture, phase, centre, bracket, direction):
             name += "_wide"
 
 
-def core_trips(settings, tap, phase, voltage, resistance):
-    """Descending and ascending trip of tf_core alone at one tap."""
+def core_trips(settings, tap, phase, voltage):
+    """Trips of the core in place, its bus forced: the descending one, and
+    both directions with the partner slice on the previous level."""
 
     def fixture(settings, source):
-        return core_path(settings, source, voltage, resistance)
+        return test_path(settings, source, tap=tap, forced=True)
 
     down = bisect(settings, f"core_{phase}{tap}_down", fixture, phase, voltage,
                   DOWN, "down")
-    up = bisect(settings, f"core_{phase}{tap}_up", fixture, phase, down,
-                UP, "up")
-    return down, up
+    held_down = bisect(settings, f"core_{phase}{tap}_held_down", fixture, phase, down,
+                       HELD, "down", HELD_DELAY)
+    held_up = bisect(settings, f"core_{phase}{tap}_held_up", fixture, phase, held_down,
+                     UP, "up", HELD_DELAY)
+    return down, held_down, held_up
 
 
 def path_trip(settings, tap, phase, predicted):
@@ -145,39 +154,117 @@ def path_trip(settings, tap, phase, predicted):
 
 
 # ============================================================================
+# Test path in place
+# ============================================================================
+
+def check_device(netlist):
+    """First n-channel device of tf_core whose gate is on the tap."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+tf_core\s.*?^\.ends", text,
+                     re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not body:
+        raise BenchError(f"{netlist}: no tf_core")
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if (len(fields) > 5 and fields[0][0].lower() == "x" and fields[2].lower() == "vref"
+                and fields[5].lower() == "sg13_lv_nmos"):
+            return f"@n.xcore.{fields[0].lower()}.nsg13_lv_nmos[delvto]"
+    raise BenchError(f"{netlist}: tf_core has no sg13_lv_nmos with its gate on VREF")
+
+
+def path_point(settings, forced, device):
+    """Tap voltages and one device's mismatch draw from the path's .op."""
+    name = "model_forced_op" if forced else "model_path_op"
+    source = f"btest  test_source 0 v = {model.ideal_tap(4, VRT_LEVEL, VRB_LEVEL):.4f}"
+    names = [f"v(vref{tap})" for tap in range(1, model.TAPS + 1)]
+    text = (f"tekflash test path operating point\n"
+            + test_path(settings, source, tap=4, forced=forced)
+            + f"""
+.control
+op
+option numdgt=9
+print {' '.join(names)}
+print {device}
+.endc
+.end
+""")
+    output = run_spice(settings["SIGNOFF_DIR"], name, text)
+    check_output(output, f"{name}.cir", settings["SIGNOFF_DIR"] / f"{name}.log")
+    patterns = [re.escape(name) for name in names + [device]]
+    values = printed(output, patterns, f"{name}.cir")
+    taps = {tap: values[patterns[tap - 1]] for tap in range(1, model.TAPS + 1)}
+    return taps, values[patterns[-1]]
+
+
+def same_draw(settings):
+    """Taps of the forced path, once its mismatch draw is seen to be the plain path's."""
+    device = check_device(settings["SIGNOFF_NETLIST"])
+    forced, forced_draw = path_point(settings, True, device)
+    _, plain_draw = path_point(settings, False, device)
+    print(f"draw check {device}: {forced_draw * 1e3:+.4f} mV forced, "
+          f"{plain_draw * 1e3:+.4f} mV on the test path", file=sys.stderr)
+    if abs(forced_draw - plain_draw) > 1e-9:
+        raise BenchError(f"{device} draws {forced_draw} V forced and {plain_draw} V on the "
+                         f"test path, so the forced bus fits other devices")
+    return forced
+
+
+# ============================================================================
+# Model and its judgement
+# ============================================================================
+
+def fitted_slice(tap, phase, tap_voltage, down, held_down, held_up, noise_v):
+    return model.Slice(tap, phase,
+                       ladder_error=tap_voltage - model.ideal_tap(tap, VRT_LEVEL, VRB_LEVEL),
+                       offset=down - tap_voltage,
+                       hysteresis=held_up - held_down,
+                       noise=noise_v,
+                       vrt=VRT_LEVEL, vrb=VRB_LEVEL)
+
+
+def worst(predicted, measured):
+    """Judged slice with the largest difference, and that difference in mV."""
+    key = max(predicted, key=lambda key: abs(predicted[key] - measured[key]))
+    return key, abs(predicted[key] - measured[key]) * 1e3
+
+
+# ============================================================================
 # Main
 # ============================================================================
 
-def build_channel(settings, taps, noise_v, trips):
-    slices = []
-    for (tap, phase), (down, up) in sorted(trips.items()):
-        voltage, _ = taps[tap]
-        slices.append(model.Slice(tap, phase,
-                                  ladder_error=voltage - model.ideal_tap(tap, VRT_LEVEL, VRB_LEVEL),
-                                  offset=down - voltage,
-                                  hysteresis=up - down,
-                                  noise=noise_v,
-                                  vrt=VRT_LEVEL, vrb=VRB_LEVEL))
-    return model.Channel(slices, settings["SIGNOFF_CORNER"])
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches.model")
+    parser.add_argument("--record", type=Path,
+                        help="fit all taps and write the fit and the path's trips here")
+    args = parser.parse_args(argv)
 
-
-def main():
     began = time.monotonic()
     try:
         settings = environment(CELLS)
-        taps = ladder(settings)
-        noise_v = noise(settings)
-        keys = [(tap, phase) for tap in range(1, model.TAPS + 1) for phase in model.PHASES]
-        trips = {key: core_trips(settings, key[0], key[1], *taps[key[0]]) for key in keys}
 
-        channel = build_channel(settings, taps, noise_v, trips)
-        parameters = channel.parameters("benches/model.py, the model bench of "
-                                        "signoff/tekflash.toml")
-        (settings["SIGNOFF_DIR"] / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
+        # A mismatch sample fits and judges taps 1, 4 and 7 alone.
+        sample = bool(os.environ.get("SIGNOFF_SEED")) and not args.record
+        fitted = JUDGED_TAPS if sample else range(1, model.TAPS + 1)
+
+        ladder_taps = ladder(settings)
+        noise_v = noise(settings)
+        taps = same_draw(settings)
+        keys = [(tap, phase) for tap in fitted for phase in model.PHASES]
+        slices = {}
+        for tap, phase in keys:
+            trips = core_trips(settings, tap, phase, taps[tap])
+            slices[(tap, phase)] = fitted_slice(tap, phase, taps[tap], *trips, noise_v)
+
+        if not sample:
+            channel = model.Channel(list(slices.values()), settings["SIGNOFF_CORNER"])
+            parameters = channel.parameters("benches/model.py, the model bench of "
+                                            "signoff/tekflash.toml")
+            (settings["SIGNOFF_DIR"] / PARAMETERS).write_text(
+                json.dumps(parameters, indent=1) + "\n")
 
         judged = [(tap, phase) for tap in JUDGED_TAPS for phase in model.PHASES]
-        predicted = {key: model.test_threshold(channel.slice(*key)) for key in judged}
-        measured = {key: path_trip(settings, key[0], key[1], channel.slice(*key).trip(0))
+        predicted = {key: model.test_threshold(slices[key]) for key in judged}
+        measured = {key: path_trip(settings, key[0], key[1], slices[key].trip(0))
                     for key in judged}
     except Stuck as error:
         print(f"model: {error}, so the slice is stuck", file=sys.stderr)
@@ -187,23 +274,35 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    record = {
+        "corner": settings["SIGNOFF_CORNER"],
+        "seed":   os.environ.get("SIGNOFF_SEED", ""),
+        "slices": [{"tap": tap, "phase": phase,
+                    "ladder_error_v": slice_.ladder_error, "offset_v": slice_.offset,
+                    "hysteresis_v": slice_.hysteresis, "noise_v": slice_.noise,
+                    "path_trip_v": measured.get((tap, phase))}
+                   for (tap, phase), slice_ in sorted(slices.items())],
+    }
+    (args.record or settings["SIGNOFF_DIR"] / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+
     # table of the judged slices
-    print(f"{'slice':<6} {'tap V':>9} {'offset mV':>10} {'hyst mV':>8} {'model V':>10} "
-          f"{'trip V':>10} {'diff mV':>8}", file=sys.stderr)
+    print(f"{'slice':<6} {'tap V':>9} {'tap ohm':>8} {'offset mV':>10} {'hyst mV':>8} "
+          f"{'model V':>10} {'trip V':>10} {'diff mV':>8}", file=sys.stderr)
     for key in judged:
-        slice_ = channel.slice(*key)
-        print(f"{slice_.name:<6} {slice_.tap_voltage:>9.6f} {slice_.offset * 1e3:>10.3f} "
-              f"{slice_.hysteresis * 1e3:>8.3f} {predicted[key]:>10.6f} {measured[key]:>10.6f} "
+        slice_ = slices[key]
+        print(f"{slice_.name:<6} {slice_.tap_voltage:>9.6f} {ladder_taps[key[0]][1]:>8.2f} "
+              f"{slice_.offset * 1e3:>10.3f} {slice_.hysteresis * 1e3:>8.3f} "
+              f"{predicted[key]:>10.6f} {measured[key]:>10.6f} "
               f"{(predicted[key] - measured[key]) * 1e3:>8.3f}", file=sys.stderr)
 
-    slices = channel.slices.values()
-    error_mv = max(abs(predicted[key] - measured[key]) for key in judged) * 1e3
-    trip_error_mv = max(abs(channel.slice(*key).trip(0) - measured[key]) for key in judged) * 1e3
-    print(f"error_mv = {error_mv:.4f}")
-    print(f"trip_error_mv = {trip_error_mv:.4f}")
-    print(f"offset_max_mv = {max(abs(slice_.offset) for slice_ in slices) * 1e3:.4f}")
-    print(f"hysteresis_max_mv = {max(slice_.hysteresis for slice_ in slices) * 1e3:.4f}")
-    print(f"ladder_error_max_mv = {max(abs(slice_.ladder_error) for slice_ in slices) * 1e3:.4f}")
+    ladder_error = max(abs(voltage - model.ideal_tap(tap, VRT_LEVEL, VRB_LEVEL))
+                       for tap, (voltage, _) in ladder_taps.items())
+    trips = {key: slices[key].trip(0) for key in judged}
+    print(f"error_mv = {worst(predicted, measured)[1]:.4f}")
+    print(f"trip_error_mv = {worst(trips, measured)[1]:.4f}")
+    print(f"offset_max_mv = {max(abs(slice_.offset) for slice_ in slices.values()) * 1e3:.4f}")
+    print(f"hysteresis_max_mv = {max(slice_.hysteresis for slice_ in slices.values()) * 1e3:.4f}")
+    print(f"ladder_error_max_mv = {ladder_error * 1e3:.4f}")
     print(f"noise_mv = {noise_v * 1e3:.4f}")
 
     report_time(settings, began)

@@ -12,10 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from tekflash import extract, model
 
-from tekflash import extract, model  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 # ============================================================================
 # Bench settings

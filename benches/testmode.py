@@ -9,14 +9,12 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from tekflash import extract, model
+from tekflash.testpath import (GRID, LEAD_CLOCKS, LEVEL_DELAY, LEVEL_EDGE, MAX_STEP, PERIOD,
+                               RAIL_MARGIN, SLICES, BenchError, Trip, control, edge,
+                               environment, measure_trip, pwl, report_time, run_deck, test_path)
 
-from tekflash import extract, model  # noqa: E402
-from testpath import (GRID, LEAD_CLOCKS, LEVEL_DELAY, LEVEL_EDGE, MAX_STEP, PERIOD,  # noqa: E402
-                      RAIL_MARGIN, SLICES, BenchError, Trip, control, edge, environment,
-                      measure_trip, pwl, report_time, run_deck, test_path)
+ROOT = Path(__file__).resolve().parent.parent
 
 # ============================================================================
 # Bench settings

@@ -1,24 +1,21 @@
 # ============================================================================
-# test_testpath.py  tests of run tables, bisection and stuck slices
+# test_testpath.py  tests of the test path, bisection and model bench
 # ============================================================================
 
-import importlib.util
 import pathlib
-import sys
+import re
+import tomllib
 
 import pytest
 
+from benches import model as model_bench
+from tekflash import model, testpath
+
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "benches"))
 
-import testpath  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-model_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(model_bench)
-
-SETTINGS = {"SIGNOFF_DIR": pathlib.Path("unused")}
+SETTINGS = {"SIGNOFF_DIR": pathlib.Path("unused"), "SIGNOFF_HEADER": "header.spice",
+            "SIGNOFF_NETLIST": "cells.spice"}
 
 
 def trip(centre=0.72, below=6e-3, above=6e-3, direction="down"):
@@ -192,3 +189,100 @@ def test_table_short_of_planned_stop():
 def test_table_missing():
     with pytest.raises(testpath.BenchError, match="not written"):
         testpath.read_table(CASES / "no_such_table.dat", ["vdd", "done"], 0.55)
+
+
+# ============================================================================
+# Ascending bisection
+# ============================================================================
+
+def test_up_bisection_starts_below_after_a_one():
+    test = trip(direction="up")
+    assert test.lift == -testpath.REFERENCE_LIFT
+    assert test.expected == 1
+    base = re.search(r"v = (\S+) \+", testpath.trip_source(test))
+    assert float(base.group(1)) == pytest.approx(0.72 - testpath.REFERENCE_LIFT, abs=1e-7)
+
+
+def test_down_bisection_starts_above_after_a_zero():
+    test = trip(direction="down")
+    base = re.search(r"v = (\S+) \+", testpath.trip_source(test))
+    assert float(base.group(1)) == pytest.approx(0.72 + testpath.REFERENCE_LIFT, abs=1e-7)
+    assert test.expected == 0
+
+
+@pytest.mark.parametrize("delay", [testpath.LEVEL_DELAY, testpath.HELD_DELAY])
+def test_trial_follows_the_own_edge(delay):
+    test = testpath.Trip("t", None, "b", 0.72, 0.714, 0.726, level_delay=delay)
+    window = re.search(r"pwl\(0\.0000n 0 (\S+)n 0 ", testpath.trip_source(test))
+    assert float(window.group(1)) == pytest.approx(testpath.edge(testpath.TRIP_LEAD, 1.0)
+                                                   + delay, abs=1e-4)
+
+
+def test_partner_samples_between_the_delays():
+    aperture = tomllib.loads((ROOT / "signoff" / "tekflash.toml").read_text())["vars"]["aperture_ps"]
+    partner_sample = testpath.PERIOD / 2 + aperture * 1e-3
+    assert testpath.LEVEL_DELAY < partner_sample < testpath.HELD_DELAY
+
+
+# ============================================================================
+# Forced bus
+# ============================================================================
+
+def instances(deck):
+    return [line.split()[0] for line in deck.splitlines()
+            if line[:1].lower() == "x"]
+
+
+@pytest.mark.parametrize("tap", [1, 4, 7])
+def test_forced_bus_keeps_the_instance_order(tap):
+    plain = testpath.test_path(SETTINGS, "* source", tap=tap)
+    forced = testpath.test_path(SETTINGS, "* source", tap=tap, forced=True)
+    assert instances(forced) == instances(plain)
+    assert re.search(r"^xmux\s+pmt test vdd mux_out ", forced, re.MULTILINE)
+    assert re.search(r"^xmux\s+pmt test vdd vin ", plain, re.MULTILINE)
+    assert re.search(rf"^rmux\s+test vin {testpath.MUX_R}$", forced, re.MULTILINE)
+    assert "rmux" not in plain
+
+
+def test_check_device_is_a_tap_side_nmos(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tf_pre VIN VREF VSS\n"
+                       "X9 a VREF b VSS sg13_lv_nmos w=3u l=0.5u\n.ends\n"
+                       ".subckt tf_core VIN VREF CKA CKB QA QB VDD VSS\n"
+                       "X0 VSS VSS VSS VSS sg13_lv_nmos w=3u l=0.5u\n"
+                       "X3 p VREF s VDD sg13_lv_pmos w=3u l=0.5u\n"
+                       "X4 d VREF s VSS sg13_lv_nmos w=3u l=0.5u\n.ends\n")
+    assert model_bench.check_device(netlist) == "@n.xcore.x4.nsg13_lv_nmos[delvto]"
+
+
+# ============================================================================
+# Model bench arithmetic
+# ============================================================================
+
+@pytest.mark.parametrize("tap, ohms", [(1, 34.2920), (4, 77.1), (7, 34.2920)])
+def test_thevenin_resistance(tap, ohms):
+    # 38.3 ohm segments: tap 4 sees 154.2 ohm both ways, tap 1 39.3 and 269.1 ohm
+    assert model_bench.thevenin(tap, 38.3) == pytest.approx(ohms, abs=1e-4)
+
+
+def test_fitted_signs():
+    tap_voltage = model.ideal_tap(4) + 0.3e-3
+    slice_ = model_bench.fitted_slice(4, "b", tap_voltage, tap_voltage + 2e-3,
+                                      tap_voltage + 1.8e-3, tap_voltage + 2.3e-3, 0.1e-3)
+    assert slice_.ladder_error == pytest.approx(0.3e-3, abs=1e-12)
+    assert slice_.offset == pytest.approx(2e-3, abs=1e-12)
+    assert slice_.hysteresis == pytest.approx(0.5e-3, abs=1e-12)
+    assert slice_.threshold("down") == pytest.approx(tap_voltage + 2e-3, abs=1e-12)
+    assert slice_.threshold("up") == pytest.approx(tap_voltage + 2.5e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_pick(order, sign):
+    measured = {(1, "a"): 0.78, (4, "b"): 0.72, (7, "a"): 0.66}
+    predicted = {(1, "a"): 0.7804, (4, "b"): 0.72 + sign * 0.9e-3, (7, "a"): 0.6597}
+    keys = list(measured)[::order]
+    key, difference = model_bench.worst({key: predicted[key] for key in keys},
+                                        {key: measured[key] for key in keys})
+    assert key == (4, "b")
+    assert difference == pytest.approx(0.9, abs=1e-9)

@@ -20,12 +20,13 @@ VRT_LEVEL     = 0.800
 VRB_LEVEL     = 0.640
 REFERENCE_R   = 1           # ohm, each reference source, route included
 SOURCE_R      = 50          # ohm, tester and PMT sources
-MUX_R         = 200         # ohm, a mux gate at the baseline, for decks without tf_inmux
+MUX_R         = 200         # ohm, a mux gate at the baseline, for the forced bus
 
 PERIOD        = 2.0         # ns
 CLOCK_EDGE    = 0.05        # ns
 FIRST_EDGE    = 0.5         # ns, mid-rise of the first CKA edge
 LEVEL_DELAY   = 0.3         # ns after the slice's own edge
+HELD_DELAY    = 0.9         # ns after the own edge, once the partner has sampled
 LEVEL_EDGE    = 0.1         # ns
 GRID          = 0.1         # ns, linearize step
 DECIDE_READ   = 1.9         # ns after the own edge, where the sequencer would take Q
@@ -234,8 +235,15 @@ rckb   ckb_source ckb 50
 """
 
 
-def test_path(settings, test_source, tap=4):
-    """Tester pin, input mux, ladder and tf_core on one tap."""
+def test_path(settings, test_source, tap=4, forced=False):
+    """Tester pin, input mux, ladder and tf_core on one tap.
+
+    Forced, the mux drives a node of its own and the tester drives the bus
+    through one mux gate's resistance. The instances stay in the same order,
+    so every device draws the same mismatch as on the plain path.
+    """
+    mux_output = "mux_out" if forced else "vin"
+    bus = f"\n* bus forced from the tester\nrmux   test vin {MUX_R}\n" if forced else ""
     return f"""
 {includes(settings)}
 * supplies
@@ -253,39 +261,14 @@ vrb    vrb_source 0 {VRB_LEVEL}
 rrb    vrb_source vrb {REFERENCE_R}
 {clocks()}
 * test path, tap {tap}
-xmux   pmt test vdd vin vdd vss tf_inmux
+xmux   pmt test vdd {mux_output} vdd vss tf_inmux
 xlad   vrt vrb vref1 vref2 vref3 vref4 vref5 vref6 vref7 vss tf_ladder
 xcore  vin vref{tap} cka ckb qa qb vdd vss tf_core
 
 * estimated wire loads
 xwvin  vin vss cparasitic c=60f
 xwtap  vref{tap} vss cparasitic c=20f
-"""
-
-
-def core_path(settings, test_source, tap_voltage, tap_resistance):
-    """tf_core alone, its tap a Thevenin source and its input one mux gate."""
-    return f"""
-{includes(settings)}
-* supplies
-vvdd   vdd 0 {{vdd}}
-vvss   vss 0 0
-
-* tester through one mux gate
-{test_source}
-rtest  test_source test {SOURCE_R}
-rmux   test vin {MUX_R}
-{clocks()}
-* tap as the ladder drives it
-vtap   tap_source 0 {tap_voltage:.7f}
-rtap   tap_source tap {tap_resistance:.3f}
-xctap  tap vss cap_cmim w=18.5u l=18.5u
-xcore  vin tap cka ckb qa qb vdd vss tf_core
-
-* estimated wire loads
-xwvin  vin vss cparasitic c=60f
-xwtap  tap vss cparasitic c=20f
-"""
+{bus}"""
 
 
 def control(vectors, stop, run=None, report=""):
@@ -326,10 +309,14 @@ class Trip:
     reference above the centre, so the previous decision is 0; "up" puts it
     below, so it is 1. A bracket that ends at one of its first ends with
     every answer alike holds no trip point.
+
+    The trial level follows the slice's own edge by level_delay. At
+    LEVEL_DELAY the partner slice samples the trial level too, and at
+    HELD_DELAY it samples the reference, as in the hysteresis row.
     """
 
     def __init__(self, name, fixture, slice_name, centre, low, high, direction="down",
-                 resolution=0.02e-3):
+                 resolution=0.02e-3, level_delay=LEVEL_DELAY):
         if not low < high:
             raise BenchError(f"{name}: bracket {low} to {high} V is empty")
         self.name = name
@@ -340,6 +327,7 @@ class Trip:
         self.high = high
         self.direction = direction
         self.resolution = resolution
+        self.level_delay = level_delay
 
     @property
     def steps(self):
@@ -368,7 +356,7 @@ def trip_source(trip):
     offset = SLICES[trip.slice_name]["offset"]
     points = [(0.0, 0)]
     for step in range(trip.steps):
-        change = edge(TRIP_LEAD + 2 * step, offset) + LEVEL_DELAY
+        change = edge(TRIP_LEAD + 2 * step, offset) + trip.level_delay
         points += [(change, 0), (change + LEVEL_EDGE, 1),
                    (change + PERIOD, 1), (change + PERIOD + LEVEL_EDGE, 0)]
     base = trip.centre + trip.lift
