@@ -235,7 +235,7 @@ def worst(predicted, measured):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches.model")
     parser.add_argument("--record", type=Path,
-                        help="fit all taps and write the fit and the path's trips here")
+                        help="write the record of the fit and the path's trips here too")
     args = parser.parse_args(argv)
 
     began = time.monotonic()
@@ -243,7 +243,7 @@ def main(argv=None):
         settings = environment(CELLS)
 
         # A mismatch sample fits and judges taps 1, 4 and 7 alone.
-        sample = bool(os.environ.get("SIGNOFF_SEED")) and not args.record
+        sample = bool(os.environ.get("SIGNOFF_SEED"))
         fitted = JUDGED_TAPS if sample else range(1, model.TAPS + 1)
 
         ladder_taps = ladder(settings)
@@ -275,15 +275,20 @@ def main(argv=None):
         return 1
 
     record = {
-        "corner": settings["SIGNOFF_CORNER"],
-        "seed":   os.environ.get("SIGNOFF_SEED", ""),
+        "generator": "benches/model.py, the model bench of signoff/tekflash.toml, "
+                     "as tests/cases/model_record.sh runs it",
+        "header":    Path(settings["SIGNOFF_HEADER"]).read_text().splitlines()[0],
+        "corner":    settings["SIGNOFF_CORNER"],
+        "seed":      os.environ.get("SIGNOFF_SEED", ""),
+        "error_mv":  worst(predicted, measured)[1],
         "slices": [{"tap": tap, "phase": phase,
                     "ladder_error_v": slice_.ladder_error, "offset_v": slice_.offset,
                     "hysteresis_v": slice_.hysteresis, "noise_v": slice_.noise,
                     "path_trip_v": measured.get((tap, phase))}
                    for (tap, phase), slice_ in sorted(slices.items())],
     }
-    (args.record or settings["SIGNOFF_DIR"] / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+    for path in [settings["SIGNOFF_DIR"] / RECORD] + ([args.record] if args.record else []):
+        path.write_text(json.dumps(record, indent=1) + "\n")
 
     # table of the judged slices
     print(f"{'slice':<6} {'tap V':>9} {'tap ohm':>8} {'offset mV':>10} {'hyst mV':>8} "

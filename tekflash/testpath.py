@@ -108,8 +108,19 @@ def run_spice(run_dir, name, text):
     return output
 
 
+# ngspice falls back from gmin stepping to source stepping for the operating
+# point. A gmin failure is passed over only when source stepping completes
+# after it.
+GMIN_FAILED   = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed\s*$")
+SOURCE_DONE   = "Note: Source stepping completed"
+
+
 def check_output(output, name, log):
-    for line in output.splitlines():
+    lines = output.splitlines()
+    for number, line in enumerate(lines):
+        if GMIN_FAILED.match(line) and any(later.strip() == SOURCE_DONE
+                                           for later in lines[number + 1:number + 5]):
+            continue
         if FATAL.search(line):
             raise BenchError(f"{name}: {line.strip()}, see {log}")
 

@@ -2,7 +2,9 @@
 # test_model.py  tests of the channel model
 # ============================================================================
 
+import json
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -193,3 +195,78 @@ def test_slice_a_tap_off_makes_bubbles_and_errors():
                                                                 -266e-12)
     assert record["code_error_lsb"] >= 1
     assert record["bubbles"] > 0
+
+
+# ============================================================================
+# Record of one mismatch sample
+# ============================================================================
+
+RECORD   = pathlib.Path(__file__).resolve().parent / "cases" / "model_mismatch_tt.json"
+JUDGED   = {(tap, phase) for tap in (1, 4, 7) for phase in model.PHASES}
+LIMIT_MV = 1.0
+
+
+def recorded():
+    record = json.loads(RECORD.read_text())
+    slices = {(entry["tap"], entry["phase"]): entry for entry in record["slices"]}
+    measured = {key: entry["path_trip_v"] for key, entry in slices.items()}
+    return record, slices, measured
+
+
+def fitted(entry, **changes):
+    values = {"ladder_error": entry["ladder_error_v"], "offset": entry["offset_v"],
+              "hysteresis": entry["hysteresis_v"], "noise": entry["noise_v"]}
+    values.update(changes)
+    return model.Slice(entry["tap"], entry["phase"], **values)
+
+
+def agreement_mv(slices, measured):
+    return max(abs(model.test_threshold(slices[key]) - measured[key]) for key in measured) * 1e3
+
+
+def test_record_is_a_mismatch_sample():
+    record, slices, _ = recorded()
+    assert record["seed"] and "sample" in record["header"]
+    assert set(slices) == JUDGED
+
+    # Without mismatch no offset reaches 0.3 mV at any corner.
+    assert max(abs(entry["offset_v"]) for entry in slices.values()) > LIMIT_MV * 1e-3
+
+
+def test_right_model_agrees():
+    record, slices, measured = recorded()
+    error = agreement_mv({key: fitted(entry) for key, entry in slices.items()}, measured)
+    assert error == pytest.approx(record["error_mv"], abs=1e-9)
+    assert error <= LIMIT_MV
+
+
+def test_phases_exchanged_fails():
+    _, slices, measured = recorded()
+    other = {"a": "b", "b": "a"}
+    wrong = {(tap, phase): fitted(entry, offset=slices[(tap, other[phase])]["offset_v"])
+             for (tap, phase), entry in slices.items()}
+    assert agreement_mv(wrong, measured) > LIMIT_MV
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0])
+def test_offset_dropped_or_reversed_fails(scale):
+    _, slices, measured = recorded()
+    wrong = {key: fitted(entry, offset=scale * entry["offset_v"])
+             for key, entry in slices.items()}
+    assert agreement_mv(wrong, measured) > LIMIT_MV
+
+
+def test_recorded_hysteresis_sign_on_an_ascending_staircase():
+    # The slice with the largest hysteresis, read without noise, so that the
+    # staircase shows the hysteresis alone.
+    _, slices, _ = recorded()
+    entry = max(slices.values(), key=lambda entry: abs(entry["hysteresis_v"]))
+    assert abs(entry["hysteresis_v"]) > 2 * QUANTUM
+    slice_ = fitted(entry, noise=0.0)
+    flipped = fitted(entry, noise=0.0, hysteresis=-entry["hysteresis_v"])
+    centre = model.ideal_tap(entry["tap"])
+    down = model.staircase_threshold(slice_, staircase(centre, "down"))
+    up = model.staircase_threshold(slice_, staircase(centre, "up"))
+    assert abs(down - slice_.trip(0)) <= QUANTUM
+    assert abs(up - (slice_.trip(0) + entry["hysteresis_v"])) <= QUANTUM
+    assert abs(up - flipped.threshold("up")) > QUANTUM

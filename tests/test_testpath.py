@@ -286,3 +286,26 @@ def test_worst_pick(order, sign):
                                         {key: measured[key] for key in keys})
     assert key == (4, "b")
     assert difference == pytest.approx(0.9, abs=1e-9)
+
+
+# ============================================================================
+# Operating point fallbacks
+# ============================================================================
+
+GMIN_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+"""
+
+
+def test_gmin_failure_passes_when_source_stepping_completes():
+    testpath.check_output(GMIN_LOG + "Note: Source stepping completed\n", "deck", "log")
+
+
+@pytest.mark.parametrize("ending", ["", "Warning: source stepping failed\n",
+                                    "Note: Source stepping completed, not\n"])
+def test_gmin_failure_without_source_stepping_fails(ending):
+    with pytest.raises(testpath.BenchError, match="gmin stepping failed|source stepping failed"):
+        testpath.check_output(GMIN_LOG + ending, "deck", "log")
