@@ -69,7 +69,7 @@ datasheet: layout-picture
 	$(DOC_PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
 	signoff sim $(CONFIG) decision --corner ss_cold --samples 0 \
 	  --at overdrive=1m,2m,5m,10m,20m --out build/datasheet/decision
-	$(DOC_PYTHON) doc/datasheet.py build/signoff/tekflash build/signoff/tf_core build/datasheet/decision doc $(if $(RUN),"$(RUN)")
+	PYTHONPATH=. $(DOC_PYTHON) doc/datasheet.py build/signoff/tekflash build/signoff/tf_core build/datasheet/decision doc $(if $(RUN),"$(RUN)")
 
 flow:
 	$(PYTHON) flow/run.py build/flow

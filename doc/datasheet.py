@@ -19,9 +19,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
 from tekflash import judge  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")

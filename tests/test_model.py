@@ -256,6 +256,21 @@ def test_offset_dropped_or_reversed_fails(scale):
     assert agreement_mv(wrong, measured) > LIMIT_MV
 
 
+# The test path holds one core, so taps 1, 4 and 7 of a sample are one core at
+# three common modes and their offsets differ by under 0.1 mV. An offset taken
+# at the neighbouring tap therefore still agrees, and this case is a listed
+# miss until the path holds a core on every tap.
+NEIGHBOUR = {1: 4, 4: 7, 7: 4}
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: one core serves taps 1, 4 and 7 on the test path")
+def test_offset_from_the_neighbouring_tap_fails():
+    _, slices, measured = recorded()
+    wrong = {(tap, phase): fitted(entry, offset=slices[(NEIGHBOUR[tap], phase)]["offset_v"])
+             for (tap, phase), entry in slices.items()}
+    assert agreement_mv(wrong, measured) > LIMIT_MV
+
+
 def test_recorded_hysteresis_sign_on_an_ascending_staircase():
     # The slice with the largest hysteresis, read without noise, so that the
     # staircase shows the hysteresis alone.
