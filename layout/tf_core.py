@@ -105,7 +105,7 @@ class Item:
     def __init__(self, name, width, bottom, top):
         self.name, self.width, self.bottom, self.top = name, width, bottom, top
         self.pcell, self.inner = None, pya.Trans()
-        self.shapes, self.terminals = [], []
+        self.shapes, self.terminals, self.fingers = [], [], []
 
     def add(self, layer, shape):
         self.shapes.append((layer, shape))
@@ -160,6 +160,8 @@ def mos(name, nets):
     item.add("Cont", square(centre, finger + 0.45, 0.08))
     item.terminal(gate, centre, finger + 0.45, "m1pad", "high")
     item.finger = finger
+    for x in gates:
+        item.fingers.append(({"drain": drain, "gate": gate}, x, finger / 2))
     return item
 
 
@@ -185,6 +187,7 @@ def resistor(name, nets, turned=False, sides="low high", length=None):
     heads = [(w / 2, -0.28), (w / 2, l + 0.28)]
     for net, (x, y), side in zip(nets.split(), heads, sides.split()):
         item.terminal(net, x, y, "m1", side)
+    item.fingers.append(({"node": nets.split()[1]}, w / 2, l / 2))
     if turned:
         # R90 takes (x, y) to (-y, x); the body then runs from 0 to l along x.
         item.inner = pya.Trans(pya.Trans.R90, pya.Vector(nm(l + 0.61), nm(0.2)))
@@ -507,7 +510,7 @@ class Canvas:
     """Shapes and PCells of one part of the comparator block, each wire with its net."""
 
     def __init__(self):
-        self.shapes, self.cells = [], []
+        self.shapes, self.cells, self.fingers = [], [], []
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         self.shapes.append((layer, box(x0, y0, x1, y1), net))
@@ -519,11 +522,15 @@ class Canvas:
         other = Canvas()
         other.shapes = [(layer, shape.transformed(trans), net and rename(net)) for layer, shape, net in self.shapes]
         other.cells = [(kind, params, trans * place) for kind, params, place in self.cells]
+        for nets, x, y in self.fingers:
+            point = trans * pya.Point(nm(x), nm(y))
+            other.fingers.append(({key: rename(net) for key, net in nets.items()}, point.x / 1000, point.y / 1000))
         return other
 
     def add(self, other):
         self.shapes += other.shapes
         self.cells += other.cells
+        self.fingers += other.fingers
 
 
 def hline(c, layer, y, x0, x1, net, width=WIRE):
@@ -578,6 +585,7 @@ class Mos:
 
     def __init__(self, c, names, x, edge, grow):
         self.kind, finger, self.length, fingers = fingers_of(names)
+        self.count = fingers
         self.pitch = self.length + 0.38
         self.x, self.width = snap(x, 0.005), width_of(names)
         self.low = snap(edge if grow > 0 else edge - finger, 0.005)
@@ -586,6 +594,11 @@ class Mos:
 
     def strip(self, index):
         return snap(self.x + 0.15 + index * self.pitch, 0.005)
+
+    def record(self, c, nets):
+        """Every finger's centre with the device's nets, for the centroid check."""
+        for index in range(self.count):
+            c.fingers.append((nets, self.gate(index), (self.low + self.high) / 2))
 
     def gate(self, index):
         return snap(self.x + 0.34 + self.length / 2 + index * self.pitch, 0.005)
@@ -957,6 +970,7 @@ def pair_rows():
         inputs = {"P": f"VP{side}", "N": f"VN{side}", "D": "VSS"}
         for letter, device in devices:
             device.pad(c, 0, inputs[letter], y + 4.45)
+            device.record(c, {"gate": inputs[letter]})
         for letter in "PN":
             net, offset = inputs[letter], gate_track(pattern, letter)
             gates = [device.gate(0) for other, device in devices if other == letter]
@@ -1031,6 +1045,42 @@ def shorts(block):
                     overlap = regions[net] & regions[other]
                     where = overlap.bbox() if not overlap.is_empty() else touch.bbox()
                     raise RuntimeError(f"tf_core: {net} touches {other} on {layer} at {where}")
+
+
+# ----------------------------------------------------------------------------
+# Matched groups
+# ----------------------------------------------------------------------------
+# Each group's nets must share one centroid of their placed fingers, which LVS
+# cannot see: it compares device classes and sizes, not their order in a row.
+# A group is named by the terminal that tells its nets apart.
+
+MATCHED = [
+    ("preamplifier pair of slice A", "drain", ("dpa", "dna")),
+    ("preamplifier pair of slice B", "drain", ("dpb", "dnb")),
+    ("preamplifier pairs of both slices", "gate", ("VIN", "VREF")),
+    ("SA1 pair of slice A", "gate", ("VPA", "VNA")),
+    ("SA1 pair of slice B", "gate", ("VPB", "VNB")),
+    ("SA1 pairs of both slices", "gate", ("VPA VPB", "VNA VNB")),
+    ("loads of slice A", "node", ("rpa", "rna")),
+    ("loads of slice B", "node", ("rpb", "rnb")),
+]
+CENTROID_TOLERANCE = 0.005
+
+
+def centroids(fingers):
+    """fingers: [(nets, x, y)] in core coordinates. Raises on the first group whose nets part."""
+    for group, terminal, nets in MATCHED:
+        found = []
+        for names in nets:
+            points = [(x, y) for terminals, x, y in fingers if terminals.get(terminal) in names.split()]
+            if not points:
+                raise RuntimeError(f"tf_core: centroid of {group}: no finger of {names} is placed")
+            found.append((names, sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points), len(points)))
+        (_, x0, y0, n0), others = found[0], found[1:]
+        if any(abs(x - x0) > CENTROID_TOLERANCE or abs(y - y0) > CENTROID_TOLERANCE or n != n0 for _, x, y, n in others):
+            where = ", ".join(f"{names} ({n} fingers) at ({x:.3f}, {y:.3f})" for names, x, y, n in found)
+            raise RuntimeError(f"tf_core: centroid mismatch in the {group}: {where}")
+    print(f"tf_core: {len(MATCHED)} matched groups, each on one common centre")
 
 
 # ----------------------------------------------------------------------------
@@ -1116,10 +1166,14 @@ def main():
     ceiling = snap(y + 1.0)
 
     # devices
+    fingers = []
     for index, (kind, row) in enumerate(placed):
         lift = pya.Trans(pya.Vector(0, nm(row_y[index])))
         for item, x, mirrored in row:
             move = lift * frame(item, x, mirrored)
+            for nets, fx, fy in item.fingers:
+                point = move * item.inner * pya.Point(nm(fx), nm(fy))
+                fingers.append((nets, point.x / 1000, point.y / 1000))
             if not item.pcell:
                 continue
             name, params = item.pcell
@@ -1189,6 +1243,7 @@ def main():
     for text, x, y in labels:
         top.shapes(layout.layer(30, 25)).insert(pya.Text(text, pya.Trans(pya.Vector(nm(x), nm(y)))))
     shorts(block)
+    centroids(fingers + block.fingers)
 
     # No clock wire may come near the bus or the tap line, on any metal.
     clocks, inputs = pya.Region(), pya.Region()
