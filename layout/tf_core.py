@@ -161,7 +161,7 @@ def mos(name, nets):
     item.terminal(gate, centre, finger + 0.45, "m1pad", "high")
     item.finger = finger
     for x in gates:
-        item.fingers.append(({"drain": drain, "gate": gate}, x, finger / 2))
+        item.fingers.append(({"device": name, "gate": gate}, x, finger / 2))
     return item
 
 
@@ -187,7 +187,7 @@ def resistor(name, nets, turned=False, sides="low high", length=None):
     heads = [(w / 2, -0.28), (w / 2, l + 0.28)]
     for net, (x, y), side in zip(nets.split(), heads, sides.split()):
         item.terminal(net, x, y, "m1", side)
-    item.fingers.append(({"node": nets.split()[1]}, w / 2, l / 2))
+    item.fingers.append(({"device": name, "node": nets.split()[1]}, w / 2, l / 2))
     if turned:
         # R90 takes (x, y) to (-y, x); the body then runs from 0 to l along x.
         item.inner = pya.Trans(pya.Trans.R90, pya.Vector(nm(l + 0.61), nm(0.2)))
@@ -487,7 +487,8 @@ LINE1   = 0.20            # Metal1 jumper
 BUS     = 0.60            # slice supply bus, Metal3
 SLICE_X = -11.0           # SA1's axis of slice A
 SLICE_Y = -10.5           # bottom of SA1's latch NMOS
-RISE    = 3.5             # each pair row above or below SA1's latch NMOS
+RISE    = 3.5             # pair row A above SA1's latch NMOS
+FALL    = 4.5             # pair row B below it, its outer gate track 1.5 um under row A
 BOTTOM  = -30.2           # lower edge of a slice, where its ports are
 STRAPS  = {"X1": 1.0, "S1": 1.8, "Y1": 2.6}
 JOG     = {"X1": 5.0, "S1": 5.6, "Y1": 6.2}     # slice A's strap jogs, from the centre line
@@ -524,7 +525,8 @@ class Canvas:
         other.cells = [(kind, params, trans * place) for kind, params, place in self.cells]
         for nets, x, y in self.fingers:
             point = trans * pya.Point(nm(x), nm(y))
-            other.fingers.append(({key: rename(net) for key, net in nets.items()}, point.x / 1000, point.y / 1000))
+            names = {key: net if key == "device" else rename(net) for key, net in nets.items()}
+            other.fingers.append((names, point.x / 1000, point.y / 1000))
         return other
 
     def add(self, other):
@@ -938,7 +940,7 @@ def pair_rows():
     Each row's drains and sources run out on Metal2 straps to its slice, and its gates up to its preamplifier outputs."""
     c = Canvas()
     pitch = width_of(["sa1.XM1"]) + SPACE
-    rows = {"A": (SLICE_Y + RISE, "PNNP", -1), "B": (SLICE_Y - RISE, "NPPN", 1)}
+    rows = {"A": (SLICE_Y + RISE, "PNNP", -1), "B": (SLICE_Y - FALL, "NPPN", 1)}
     names = {"P": ["sa1.XM1", "sa1.XM1B"], "N": ["sa1.XM2", "sa1.XM2B"]}
     for side, (y, pattern, out) in rows.items():
         used = {"P": 0, "N": 0}
@@ -970,7 +972,7 @@ def pair_rows():
         inputs = {"P": f"VP{side}", "N": f"VN{side}", "D": "VSS"}
         for letter, device in devices:
             device.pad(c, 0, inputs[letter], y + 4.45)
-            device.record(c, {"gate": inputs[letter]})
+            device.record(c, {"device": name[0], "gate": inputs[letter]})
         for letter in "PN":
             net, offset = inputs[letter], gate_track(pattern, letter)
             gates = [device.gate(0) for other, device in devices if other == letter]
@@ -1052,27 +1054,29 @@ def shorts(block):
 # ----------------------------------------------------------------------------
 # Each group's nets must share one centroid of their placed fingers, which LVS
 # cannot see: it compares device classes and sizes, not their order in a row.
-# A group is named by the terminal that tells its nets apart.
+# A group takes the fingers of its devices and tells its nets apart by one
+# terminal, the gate wherever it can, so that a wiring fault is left to LVS.
 
 MATCHED = [
-    ("preamplifier pair of slice A", "drain", ("dpa", "dna")),
-    ("preamplifier pair of slice B", "drain", ("dpb", "dnb")),
-    ("preamplifier pairs of both slices", "gate", ("VIN", "VREF")),
-    ("SA1 pair of slice A", "gate", ("VPA", "VNA")),
-    ("SA1 pair of slice B", "gate", ("VPB", "VNB")),
-    ("SA1 pairs of both slices", "gate", ("VPA VPB", "VNA VNB")),
-    ("loads of slice A", "node", ("rpa", "rna")),
-    ("loads of slice B", "node", ("rpb", "rnb")),
+    ("preamplifier pair of slice A",      r"pre\.XM[NP]A\d",    "gate", ("VIN", "VREF")),
+    ("preamplifier pair of slice B",      r"pre\.XM[NP]B\d",    "gate", ("VIN", "VREF")),
+    ("preamplifier pairs of both slices", r"pre\.XM[NP][AB]\d", "gate", ("VIN", "VREF")),
+    ("SA1 pair of slice A",               r"sa1\.",             "gate", ("VPA", "VNA")),
+    ("SA1 pair of slice B",               r"sa1\.",             "gate", ("VPB", "VNB")),
+    ("SA1 pairs of both slices",          r"sa1\.",             "gate", ("VPA VPB", "VNA VNB")),
+    ("loads of slice A",                  r"pre\.XR",           "node", ("rpa", "rna")),
+    ("loads of slice B",                  r"pre\.XR",           "node", ("rpb", "rnb")),
 ]
 CENTROID_TOLERANCE = 0.005
 
 
 def centroids(fingers):
     """fingers: [(nets, x, y)] in core coordinates. Raises on the first group whose nets part."""
-    for group, terminal, nets in MATCHED:
+    for group, devices, terminal, nets in MATCHED:
         found = []
         for names in nets:
-            points = [(x, y) for terminals, x, y in fingers if terminals.get(terminal) in names.split()]
+            points = [(x, y) for terminals, x, y in fingers
+                      if re.match(devices, terminals["device"]) and terminals.get(terminal) in names.split()]
             if not points:
                 raise RuntimeError(f"tf_core: centroid of {group}: no finger of {names} is placed")
             found.append((names, sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points), len(points)))
