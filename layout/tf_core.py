@@ -105,7 +105,7 @@ class Item:
     def __init__(self, name, width, bottom, top):
         self.name, self.width, self.bottom, self.top = name, width, bottom, top
         self.pcell, self.inner = None, pya.Trans()
-        self.shapes, self.terminals = [], []
+        self.shapes, self.terminals, self.fingers = [], [], []
 
     def add(self, layer, shape):
         self.shapes.append((layer, shape))
@@ -160,6 +160,8 @@ def mos(name, nets):
     item.add("Cont", square(centre, finger + 0.45, 0.08))
     item.terminal(gate, centre, finger + 0.45, "m1pad", "high")
     item.finger = finger
+    for x in gates:
+        item.fingers.append(({"device": name, "gate": gate}, x, finger / 2))
     return item
 
 
@@ -185,6 +187,7 @@ def resistor(name, nets, turned=False, sides="low high", length=None):
     heads = [(w / 2, -0.28), (w / 2, l + 0.28)]
     for net, (x, y), side in zip(nets.split(), heads, sides.split()):
         item.terminal(net, x, y, "m1", side)
+    item.fingers.append(({"device": name, "node": nets.split()[1]}, w / 2, l / 2))
     if turned:
         # R90 takes (x, y) to (-y, x); the body then runs from 0 to l along x.
         item.inner = pya.Trans(pya.Trans.R90, pya.Vector(nm(l + 0.61), nm(0.2)))
@@ -484,7 +487,8 @@ LINE1   = 0.20            # Metal1 jumper
 BUS     = 0.60            # slice supply bus, Metal3
 SLICE_X = -11.0           # SA1's axis of slice A
 SLICE_Y = -10.5           # bottom of SA1's latch NMOS
-RISE    = 3.5             # each pair row above or below SA1's latch NMOS
+RISE    = 3.5             # pair row A above SA1's latch NMOS
+FALL    = 4.5             # pair row B below it, its outer gate track 1.5 um under row A
 BOTTOM  = -30.2           # lower edge of a slice, where its ports are
 STRAPS  = {"X1": 1.0, "S1": 1.8, "Y1": 2.6}
 JOG     = {"X1": 5.0, "S1": 5.6, "Y1": 6.2}     # slice A's strap jogs, from the centre line
@@ -507,7 +511,7 @@ class Canvas:
     """Shapes and PCells of one part of the comparator block, each wire with its net."""
 
     def __init__(self):
-        self.shapes, self.cells = [], []
+        self.shapes, self.cells, self.fingers = [], [], []
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         self.shapes.append((layer, box(x0, y0, x1, y1), net))
@@ -519,11 +523,16 @@ class Canvas:
         other = Canvas()
         other.shapes = [(layer, shape.transformed(trans), net and rename(net)) for layer, shape, net in self.shapes]
         other.cells = [(kind, params, trans * place) for kind, params, place in self.cells]
+        for nets, x, y in self.fingers:
+            point = trans * pya.Point(nm(x), nm(y))
+            names = {key: net if key == "device" else rename(net) for key, net in nets.items()}
+            other.fingers.append((names, point.x / 1000, point.y / 1000))
         return other
 
     def add(self, other):
         self.shapes += other.shapes
         self.cells += other.cells
+        self.fingers += other.fingers
 
 
 def hline(c, layer, y, x0, x1, net, width=WIRE):
@@ -578,6 +587,7 @@ class Mos:
 
     def __init__(self, c, names, x, edge, grow):
         self.kind, finger, self.length, fingers = fingers_of(names)
+        self.count = fingers
         self.pitch = self.length + 0.38
         self.x, self.width = snap(x, 0.005), width_of(names)
         self.low = snap(edge if grow > 0 else edge - finger, 0.005)
@@ -586,6 +596,11 @@ class Mos:
 
     def strip(self, index):
         return snap(self.x + 0.15 + index * self.pitch, 0.005)
+
+    def record(self, c, nets):
+        """Every finger's centre with the device's nets, for the centroid check."""
+        for index in range(self.count):
+            c.fingers.append((nets, self.gate(index), (self.low + self.high) / 2))
 
     def gate(self, index):
         return snap(self.x + 0.34 + self.length / 2 + index * self.pitch, 0.005)
@@ -925,7 +940,7 @@ def pair_rows():
     Each row's drains and sources run out on Metal2 straps to its slice, and its gates up to its preamplifier outputs."""
     c = Canvas()
     pitch = width_of(["sa1.XM1"]) + SPACE
-    rows = {"A": (SLICE_Y + RISE, "PNNP", -1), "B": (SLICE_Y - RISE, "NPPN", 1)}
+    rows = {"A": (SLICE_Y + RISE, "PNNP", -1), "B": (SLICE_Y - FALL, "NPPN", 1)}
     names = {"P": ["sa1.XM1", "sa1.XM1B"], "N": ["sa1.XM2", "sa1.XM2B"]}
     for side, (y, pattern, out) in rows.items():
         used = {"P": 0, "N": 0}
@@ -957,6 +972,7 @@ def pair_rows():
         inputs = {"P": f"VP{side}", "N": f"VN{side}", "D": "VSS"}
         for letter, device in devices:
             device.pad(c, 0, inputs[letter], y + 4.45)
+            device.record(c, {"device": name[0], "gate": inputs[letter]})
         for letter in "PN":
             net, offset = inputs[letter], gate_track(pattern, letter)
             gates = [device.gate(0) for other, device in devices if other == letter]
@@ -1031,6 +1047,44 @@ def shorts(block):
                     overlap = regions[net] & regions[other]
                     where = overlap.bbox() if not overlap.is_empty() else touch.bbox()
                     raise RuntimeError(f"tf_core: {net} touches {other} on {layer} at {where}")
+
+
+# ----------------------------------------------------------------------------
+# Matched groups
+# ----------------------------------------------------------------------------
+# Each group's nets must share one centroid of their placed fingers, which LVS
+# cannot see: it compares device classes and sizes, not their order in a row.
+# A group takes the fingers of its devices and tells its nets apart by one
+# terminal, the gate wherever it can, so that a wiring fault is left to LVS.
+
+MATCHED = [
+    ("preamplifier pair of slice A",      r"pre\.XM[NP]A\d",    "gate", ("VIN", "VREF")),
+    ("preamplifier pair of slice B",      r"pre\.XM[NP]B\d",    "gate", ("VIN", "VREF")),
+    ("preamplifier pairs of both slices", r"pre\.XM[NP][AB]\d", "gate", ("VIN", "VREF")),
+    ("SA1 pair of slice A",               r"sa1\.",             "gate", ("VPA", "VNA")),
+    ("SA1 pair of slice B",               r"sa1\.",             "gate", ("VPB", "VNB")),
+    ("SA1 pairs of both slices",          r"sa1\.",             "gate", ("VPA VPB", "VNA VNB")),
+    ("loads of slice A",                  r"pre\.XR",           "node", ("rpa", "rna")),
+    ("loads of slice B",                  r"pre\.XR",           "node", ("rpb", "rnb")),
+]
+CENTROID_TOLERANCE = 0.005
+
+
+def centroids(fingers):
+    """fingers: [(nets, x, y)] in core coordinates. Raises on the first group whose nets part."""
+    for group, devices, terminal, nets in MATCHED:
+        found = []
+        for names in nets:
+            points = [(x, y) for terminals, x, y in fingers
+                      if re.match(devices, terminals["device"]) and terminals.get(terminal) in names.split()]
+            if not points:
+                raise RuntimeError(f"tf_core: centroid of {group}: no finger of {names} is placed")
+            found.append((names, sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points), len(points)))
+        (_, x0, y0, n0), others = found[0], found[1:]
+        if any(abs(x - x0) > CENTROID_TOLERANCE or abs(y - y0) > CENTROID_TOLERANCE or n != n0 for _, x, y, n in others):
+            where = ", ".join(f"{names} ({n} fingers) at ({x:.3f}, {y:.3f})" for names, x, y, n in found)
+            raise RuntimeError(f"tf_core: centroid mismatch in the {group}: {where}")
+    print(f"tf_core: {len(MATCHED)} matched groups, each on one common centre")
 
 
 # ----------------------------------------------------------------------------
@@ -1116,10 +1170,14 @@ def main():
     ceiling = snap(y + 1.0)
 
     # devices
+    fingers = []
     for index, (kind, row) in enumerate(placed):
         lift = pya.Trans(pya.Vector(0, nm(row_y[index])))
         for item, x, mirrored in row:
             move = lift * frame(item, x, mirrored)
+            for nets, fx, fy in item.fingers:
+                point = move * item.inner * pya.Point(nm(fx), nm(fy))
+                fingers.append((nets, point.x / 1000, point.y / 1000))
             if not item.pcell:
                 continue
             name, params = item.pcell
@@ -1189,6 +1247,7 @@ def main():
     for text, x, y in labels:
         top.shapes(layout.layer(30, 25)).insert(pya.Text(text, pya.Trans(pya.Vector(nm(x), nm(y)))))
     shorts(block)
+    centroids(fingers + block.fingers)
 
     # No clock wire may come near the bus or the tap line, on any metal.
     clocks, inputs = pya.Region(), pya.Region()
