@@ -1,6 +1,6 @@
 tekflash offset bench
 * ============================================================================
-* offset.sp  trip point of slice A by bisection, tap 4
+* offset.sp  trip points of slices A and B by bisection, tap 4
 * ============================================================================
 .include cells/tf_slice.spice
 .include cells/tf_core.spice
@@ -20,9 +20,19 @@ Vckb  ckbs  0     PULSE(0 {vdd} 2n 50p 50p 0.95n 2n)
 Rcka  ckas  cka   50
 Rckb  ckbs  ckb   50
 
-* input: 50 mV above the tap for the first decision, then the trial level
-Vtri  trial 0     0.720
-Vpre  srcp  trial PWL(0 0.05 1.9n 0.05 2.0n 0)
+* Each 6 ns step from T holds the input 50 mV above the tap for slice A's
+* edge at T, at A's trial level for the edges at T + 1 and T + 2 ns, 50 mV
+* above for B's edge at T + 3 ns, and at B's trial level for the edges at
+* T + 4 and T + 5 ns. Each trial level thus settles for 1.5 ns before its
+* slice's aperture, and the other slice's decision on it is not read. With
+* 0.5 ns of settling slice A's trip point read 0.49 mV low at tt, and with
+* 0.8 ns 0.15 mV low. The trial levels are held as their distance from the
+* tap, because the control language passes numbers on with six digits.
+Vwa   window_a 0  PULSE(0 1 1.2n 0.1n 0.1n 1.9n 6n)
+Vwb   window_b 0  PULSE(0 1 4.2n 0.1n 0.1n 1.9n 6n)
+Vtra  trial_a 0   0
+Vtrb  trial_b 0   0
+Bsrc  srcp  0     V = 0.77 + v(window_a) * (v(trial_a) - 0.05) + v(window_b) * (v(trial_b) - 0.05)
 Rsrc  srcp  pmt   50
 Vtst  tsts  0     0.800
 Rtst  tsts  test  50
@@ -38,30 +48,107 @@ Cqb   qb 0 5f
 * both phases start in reset, latches start at 0
 .nodeset v(xdut.xa.xlat.l)=0 v(xdut.xa.xlat.ln)={vdd}
 + v(xdut.xb.xlat.l)=0 v(xdut.xb.xlat.ln)={vdd}
-.save v(qa) v(t4) v(vdd)
-.tran 5p 4.5n 0 20p
+.save v(qa) v(qb) v(t4) v(vdd)
+.tran 5p 62n 0 20p
 
-* bisection: Q of the second decision is 1 when the trial level is below the trip point
+* ----------------------------------------------------------------------------
+* Both trip points, ten steps of one transient
+* ----------------------------------------------------------------------------
+
+* Each answer is read 1.9 ns after its edge, at the last time point of a
+* halted run, so no figure rests on a measure. Q is 1 when the trial level
+* lies below the trip point, and 0 after every reference. A slice that
+* answers a reference 1, or whose search ends at an edge of its bracket,
+* is stuck and counted in stuck_slices.
 .control
-let lo = 0.695
-let hi = 0.745
+let lo_a = -0.025
+let hi_a = 0.025
+let lo_b = -0.025
+let hi_b = 0.025
+let mid_a = 0
+let mid_b = 0
+let stuck_a = 0
+let stuck_b = 0
 let k = 0
 while k < 10
-  let mid = (lo + hi) / 2
-  alter vtri dc = $&mid
-  run
-  meas tran qend find v(qa) at=4.4n
-  meas tran vdd_now find v(vdd) at=4.4n
-  if qend > vdd_now / 2
-    let lo = mid
+
+  * slice A's reference
+  let read_at = 2.9e-9 + k * 6e-9
+  delete all
+  stop when time > $&read_at
+  if k = 0
+    run
   else
-    let hi = mid
+    resume
   end
+  let last = length(time) - 1
+  if v(qa)[last] > v(vdd)[last] / 2
+    let stuck_a = 1
+  end
+
+  * slice A's trial
+  let read_at = read_at + 2e-9
+  delete all
+  stop when time > $&read_at
+  resume
+  let last = length(time) - 1
+  if v(qa)[last] > v(vdd)[last] / 2
+    let lo_a = mid_a
+  else
+    let hi_a = mid_a
+  end
+  let mid_a = (lo_a + hi_a) / 2
+  alter vtra dc = $&mid_a
+
+  * slice B's reference
+  let read_at = read_at + 1e-9
+  delete all
+  stop when time > $&read_at
+  resume
+  let last = length(time) - 1
+  if v(qb)[last] > v(vdd)[last] / 2
+    let stuck_b = 1
+  end
+
+  * slice B's trial
+  let read_at = read_at + 2e-9
+  delete all
+  stop when time > $&read_at
+  resume
+  let last = length(time) - 1
+  if v(qb)[last] > v(vdd)[last] / 2
+    let lo_b = mid_b
+  else
+    let hi_b = mid_b
+  end
+  let mid_b = (lo_b + hi_b) / 2
+  alter vtrb dc = $&mid_b
+  echo offset_step $&k $&lo_a $&hi_a $&lo_b $&hi_b
   let k = k + 1
 end
-meas tran tap find v(t4) at=4.4n
-let vos_mv = 1e3 * ((lo + hi) / 2 - 0.72)
-let tap_error_mv = 1e3 * (tap - 0.72)
-print vos_mv tap_error_mv
+
+* bracket edges
+if lo_a < -0.02499
+  let stuck_a = 1
+end
+if hi_a > 0.02499
+  let stuck_a = 1
+end
+if lo_b < -0.02499
+  let stuck_b = 1
+end
+if hi_b > 0.02499
+  let stuck_b = 1
+end
+
+* A statistic takes one value a sample, so slice A prints as vos_mv, the
+* figure of the locked rows, and slice B as vos_b_mv.
+let last = length(time) - 1
+let vos_mv = 1e3 * (lo_a + hi_a) / 2
+let vos_b_mv = 1e3 * (lo_b + hi_b) / 2
+let stuck_slices = stuck_a + stuck_b
+let tap_error_mv = 1e3 * (v(t4)[last] - 0.72)
+let end_ns = 1e9 * time[last]
+print vos_mv vos_b_mv stuck_slices tap_error_mv end_ns
 .endc
 .end
