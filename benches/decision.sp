@@ -1,6 +1,6 @@
 tekflash decision bench
 * ============================================================================
-* decision.sp  clock edge to RS output, 5 mV overdrive, taps 1 and 7
+* decision.sp  clock edge to RS output, 5 mV overdrive, both slices
 * ============================================================================
 .include cells/tf_slice.spice
 .include cells/tf_core.spice
@@ -22,78 +22,123 @@ Rcka  ckas  cka   50
 Rckb  ckbs  ckb   50
 Vten  testen 0    0
 
-* inputs 5 mV either side of the tap, opposite at every CKA edge
+* Each copy of the core times one slice. Its input lies 5 mV either side
+* of the tap and changes at each edge of the other slice, behind that
+* slice's aperture, so the timed slice's consecutive decisions are opposite.
 .param overdrive=5m
-Vin1  src1  0     PWL(0 {0.78+overdrive} 2n {0.78+overdrive} 2.1n {0.78-overdrive} 4n {0.78-overdrive} 4.1n {0.78+overdrive}
-+ 6n {0.78+overdrive} 6.1n {0.78-overdrive} 8n {0.78-overdrive} 8.1n {0.78+overdrive} 10n {0.78+overdrive} 10.1n {0.78-overdrive})
-Vin7  src7  0     PWL(0 {0.66+overdrive} 2n {0.66+overdrive} 2.1n {0.66-overdrive} 4n {0.66-overdrive} 4.1n {0.66+overdrive}
-+ 6n {0.66+overdrive} 6.1n {0.66-overdrive} 8n {0.66-overdrive} 8.1n {0.66+overdrive} 10n {0.66+overdrive} 10.1n {0.66-overdrive})
-Rin1  src1  pmt1  50
-Rin7  src7  pmt7  50
-Vts1  tst1  0     0.800
-Vts7  tst7  0     0.800
-Rts1  tst1  test1 50
-Rts7  tst7  test7 50
-XMX1  pmt1 test1 testen vin1 vdd 0 tf_inmux
-XMX7  pmt7 test7 testen vin7 vdd 0 tf_inmux
-XWV1  vin1 0 cparasitic c=60f
-XWV7  vin7 0 cparasitic c=60f
+Vina1  srca1  0     PWL(0 {0.78+overdrive} 2n {0.78+overdrive} 2.1n {0.78-overdrive} 4n {0.78-overdrive} 4.1n {0.78+overdrive} 6n {0.78+overdrive}
++ 6.1n {0.78-overdrive} 8n {0.78-overdrive} 8.1n {0.78+overdrive} 10n {0.78+overdrive} 10.1n {0.78-overdrive})
+Vinb1  srcb1  0     PWL(0 {0.78+overdrive} 3n {0.78+overdrive} 3.1n {0.78-overdrive} 5n {0.78-overdrive} 5.1n {0.78+overdrive} 7n {0.78+overdrive}
++ 7.1n {0.78-overdrive} 9n {0.78-overdrive} 9.1n {0.78+overdrive} 11n {0.78+overdrive} 11.1n {0.78-overdrive})
+Vina7  srca7  0     PWL(0 {0.66+overdrive} 2n {0.66+overdrive} 2.1n {0.66-overdrive} 4n {0.66-overdrive} 4.1n {0.66+overdrive} 6n {0.66+overdrive}
++ 6.1n {0.66-overdrive} 8n {0.66-overdrive} 8.1n {0.66+overdrive} 10n {0.66+overdrive} 10.1n {0.66-overdrive})
+Vinb7  srcb7  0     PWL(0 {0.66+overdrive} 3n {0.66+overdrive} 3.1n {0.66-overdrive} 5n {0.66-overdrive} 5.1n {0.66+overdrive} 7n {0.66+overdrive}
++ 7.1n {0.66-overdrive} 9n {0.66-overdrive} 9.1n {0.66+overdrive} 11n {0.66+overdrive} 11.1n {0.66-overdrive})
+Rina1 srca1 pmta1 50
+Rinb1 srcb1 pmtb1 50
+Rina7 srca7 pmta7 50
+Rinb7 srcb7 pmtb7 50
+Vtst  tsts  0     0.800
+Rtsa1 tsts  testa1 50
+Rtsb1 tsts  testb1 50
+Rtsa7 tsts  testa7 50
+Rtsb7 tsts  testb7 50
+XMXA1 pmta1 testa1 testen vina1 vdd 0 tf_inmux
+XMXB1 pmtb1 testb1 testen vinb1 vdd 0 tf_inmux
+XMXA7 pmta7 testa7 testen vina7 vdd 0 tf_inmux
+XMXB7 pmtb7 testb7 testen vinb7 vdd 0 tf_inmux
+XWVA1 vina1 0 cparasitic c=60f
+XWVB1 vinb1 0 cparasitic c=60f
+XWVA7 vina7 0 cparasitic c=60f
+XWVB7 vinb7 0 cparasitic c=60f
 
-XC1   vin1 t1 cka ckb qa1 qb1 vdd 0 tf_core
-XC7   vin7 t7 cka ckb qa7 qb7 vdd 0 tf_core
-Cqa1  qa1 0 5f
-Cqb1  qb1 0 5f
-Cqa7  qa7 0 5f
-Cqb7  qb7 0 5f
+XCA1  vina1 t1 cka ckb qaa1 qba1 vdd 0 tf_core
+XCB1  vinb1 t1 cka ckb qab1 qbb1 vdd 0 tf_core
+XCA7  vina7 t7 cka ckb qaa7 qba7 vdd 0 tf_core
+XCB7  vinb7 t7 cka ckb qab7 qbb7 vdd 0 tf_core
+Cqaa1 qaa1 0 5f
+Cqba1 qba1 0 5f
+Cqab1 qab1 0 5f
+Cqbb1 qbb1 0 5f
+Cqaa7 qaa7 0 5f
+Cqba7 qba7 0 5f
+Cqab7 qab7 0 5f
+Cqbb7 qbb7 0 5f
 
 
 * both phases start in reset, latches start at 0
-.nodeset v(xc1.xa.xlat.l)=0 v(xc1.xa.xlat.ln)={vdd}
-+ v(xc1.xb.xlat.l)=0 v(xc1.xb.xlat.ln)={vdd}
-+ v(xc7.xa.xlat.l)=0 v(xc7.xa.xlat.ln)={vdd}
-+ v(xc7.xb.xlat.l)=0 v(xc7.xb.xlat.ln)={vdd}
-.save v(vdd) v(cka) v(qa1) v(qa7) v(xc1.xa.ck2) v(xc7.xa.ck2)
-+ v(xc1.xa.o1p) v(xc1.xa.o1n) v(xc7.xa.o1p) v(xc7.xa.o1n)
-.tran 5p 13n
+.nodeset v(xca1.xa.xlat.l)=0 v(xca1.xa.xlat.ln)={vdd} v(xca1.xb.xlat.l)=0 v(xca1.xb.xlat.ln)={vdd}
++ v(xcb1.xa.xlat.l)=0 v(xcb1.xa.xlat.ln)={vdd} v(xcb1.xb.xlat.l)=0 v(xcb1.xb.xlat.ln)={vdd}
++ v(xca7.xa.xlat.l)=0 v(xca7.xa.xlat.ln)={vdd} v(xca7.xb.xlat.l)=0 v(xca7.xb.xlat.ln)={vdd}
++ v(xcb7.xa.xlat.l)=0 v(xcb7.xa.xlat.ln)={vdd} v(xcb7.xb.xlat.l)=0 v(xcb7.xb.xlat.ln)={vdd}
+.save v(vdd) v(cka) v(ckb) v(qaa1) v(qaa7) v(qbb1) v(qbb7)
++ v(xca1.xa.ck2) v(xca7.xa.ck2) v(xcb1.xb.ck2) v(xcb7.xb.ck2)
++ v(xca1.xa.o1p) v(xca1.xa.o1n) v(xca7.xa.o1p) v(xca7.xa.o1n)
++ v(xcb1.xb.o1p) v(xcb1.xb.o1n) v(xcb7.xb.o1p) v(xcb7.xb.o1n)
+* KLU gives the same figures here in less time.
+.options klu
+.tran 5p 14n
 
-* worst delay over the edges at 5 to 11 ns, Q falling at 5 and 9 ns and rising at 7 and 11 ns
-* Each time starts at the half period, so a slice that never switches reads 1 ns
-* and a failed measure cannot pass.
+* Slice A is timed at its edges at 5 to 11 ns, Q falling at 5 and 9 ns and
+* rising at 7 and 11 ns, and slice B at its edges at 6 to 12 ns, Q falling
+* at 6 and 10 ns and rising at 8 and 12 ns. Each time starts at the half
+* period, so a slice that never switches reads 1 ns and a failed measure
+* cannot pass.
 .control
 run
 meas tran vddv find v(vdd) at=0.5n
 let half = vddv / 2
-let tdec = 0
 let diff = 10
-let q_1 = v(qa1)
-let q_7 = v(qa7)
-let fire_1 = v(xc1.xa.ck2)
-let fire_7 = v(xc7.xa.ck2)
-let split_1 = abs(v(xc1.xa.o1p) - v(xc1.xa.o1n))
-let split_7 = abs(v(xc7.xa.o1p) - v(xc7.xa.o1n))
-foreach tap 1 7
-  foreach edge 5 7 9 11
+
+* copies 1 to 4: slice A at taps 1 and 7, slice B at taps 1 and 7
+let q_1 = v(qaa1)
+let q_2 = v(qaa7)
+let q_3 = v(qbb1)
+let q_4 = v(qbb7)
+let clock_1 = v(cka)
+let clock_2 = v(cka)
+let clock_3 = v(ckb)
+let clock_4 = v(ckb)
+let fire_1 = v(xca1.xa.ck2)
+let fire_2 = v(xca7.xa.ck2)
+let fire_3 = v(xcb1.xb.ck2)
+let fire_4 = v(xcb7.xb.ck2)
+let split_1 = abs(v(xca1.xa.o1p) - v(xca1.xa.o1n))
+let split_2 = abs(v(xca7.xa.o1p) - v(xca7.xa.o1n))
+let split_3 = abs(v(xcb1.xb.o1p) - v(xcb1.xb.o1n))
+let split_4 = abs(v(xcb7.xb.o1p) - v(xcb7.xb.o1n))
+let first_1 = 5
+let first_2 = 5
+let first_3 = 6
+let first_4 = 6
+
+foreach copy 1 2 3 4
+  let tdec_$copy = 0
+  foreach step 0 1 2 3
     set direction = fall
-    if $edge = 7
+    if $step = 1
       set direction = rise
     end
-    if $edge = 11
+    if $step = 3
       set direction = rise
     end
-    let tpin = ($edge + 1) * 1e-9
+    let edge = first_$copy + 2 * $step
+    let tpin = (edge + 1) * 1e-9
     let tq = tpin + 1e-9
     let tfire = tpin + 1e-9
-    let search = ($edge - 0.5) * 1e-9
-    meas tran tpin when v(cka)=$&half rise=1 td=$&search
-    meas tran tq when q_$tap=$&half $direction=1 td=$&tpin
-    meas tran tfire when fire_$tap=$&half rise=1 td=$&tpin
-    meas tran split find split_$tap at=$&tfire
-    let tdec = max(tdec, min(tq - tpin, 1e-9))
+    let search = (edge - 0.5) * 1e-9
+    meas tran tpin when clock_$copy=$&half rise=1 td=$&search
+    meas tran tq when q_$copy=$&half $direction=1 td=$&tpin
+    meas tran tfire when fire_$copy=$&half rise=1 td=$&tpin
+    meas tran split find split_$copy at=$&tfire
+    let tdec_$copy = max(tdec_$copy, min(tq - tpin, 1e-9))
     let diff = min(diff, split)
   end
 end
-let tdec_ns = tdec * 1e9
+let tdec_a_ns = max(tdec_1, tdec_2) * 1e9
+let tdec_b_ns = max(tdec_3, tdec_4) * 1e9
+let tdec_ns = max(tdec_a_ns, tdec_b_ns)
 let sa1_diff_mv = diff * 1e3
-print tdec_ns sa1_diff_mv
+print tdec_ns tdec_a_ns tdec_b_ns sa1_diff_mv
 .endc
 .end
