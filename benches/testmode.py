@@ -22,7 +22,6 @@ from testpath import (GRID, LEAD_CLOCKS, LEVEL_DELAY, LEVEL_EDGE, MAX_STEP, PERI
 # Bench settings
 # ============================================================================
 
-TAPS          = (4,)        # judged in sign-off, VREF4
 LOGIC_EDGE    = 0.05        # ns
 START_DELAY   = 0.5         # ns after a CKA edge
 
@@ -40,6 +39,10 @@ RESOLUTION     = 0.02e-3
 COARSE_SPAN    = 8e-3
 
 SELECT_BASE   = {"a": 0, "b": 8}   # SEL of tap 1, one code a tap above it
+
+# Each corner judges its own tap, both phases, so the three corners cover
+# taps 1, 4 and 7 at the run time of one tap a corner.
+CORNER_TAPS   = {"ss_cold": 1, "tt": 4, "ff_hot": 7}
 
 
 # ============================================================================
@@ -233,6 +236,12 @@ def slice_trip(settings, tap, phase):
 # Main
 # ============================================================================
 
+def corner_taps(corner):
+    if corner not in CORNER_TAPS:
+        raise BenchError(f"corner {corner} has no judged tap, give --taps")
+    return [CORNER_TAPS[corner]]
+
+
 def worst_error_mv(thresholds, trips):
     if not thresholds or set(thresholds) != set(trips):
         raise BenchError(f"thresholds of {sorted(thresholds)} against trips of {sorted(trips)}")
@@ -241,10 +250,11 @@ def worst_error_mv(thresholds, trips):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="testmode")
-    parser.add_argument("--taps", default=",".join(str(tap) for tap in TAPS),
-                        help="taps to sweep, as 1,4,7")
+    parser.add_argument("--taps", help="taps to sweep, as 1,4,7; the corner's judged tap if left out")
     parser.add_argument("--model", help="model parameters of the same corner, printed beside")
     args = parser.parse_args(argv)
+    if args.taps is None:
+        return args
     try:
         args.taps = sorted({int(tap) for tap in args.taps.split(",")})
     except ValueError:
@@ -257,10 +267,11 @@ def arguments(argv):
 def main(argv=None):
     args = arguments(argv)
     began = time.monotonic()
-    keys = [(tap, phase) for tap in args.taps for phase in SLICES]
     try:
         channel = model.Channel.load(args.model) if args.model else None
         settings = environment(("tf_inmux", "tf_ladder", "tf_core"))
+        taps = args.taps or corner_taps(settings["SIGNOFF_CORNER"])
+        keys = [(tap, phase) for tap in taps for phase in SLICES]
         image = build_image(settings["SIGNOFF_DIR"])
         thresholds = {key: measure_threshold(settings, image, *key) for key in keys}
         trips = {key: slice_trip(settings, *key) for key in keys}
