@@ -75,6 +75,7 @@ Cqbb7 qbb7 0 5f
 + v(xca1.xa.ck2) v(xca7.xa.ck2) v(xcb1.xb.ck2) v(xcb7.xb.ck2)
 + v(xca1.xa.o1p) v(xca1.xa.o1n) v(xca7.xa.o1p) v(xca7.xa.o1n)
 + v(xcb1.xb.o1p) v(xcb1.xb.o1n) v(xcb7.xb.o1p) v(xcb7.xb.o1n)
+
 * KLU gives the same figures here in less time.
 .options klu
 .tran 5p 14n
