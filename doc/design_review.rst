@@ -201,6 +201,21 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - serious
      - Eight 38.3 ohm segments (41.5 ohm at wcs) from 1 ohm references. The hysteresis bench holds two whole channels, the drawn core's bench gives each copy its own Thevenin tap, and the kickstep bench prints tap_shift_mv against the project row tap_shift.
      - Whole-channel hysteresis and tap shift at every corner (design failure notes, section 18): tap shift 0.009 mV at ss_cold against 0.5 mV, met. Static tap error from the ladder's .op 0.42 mV at ff_hot against the project row tap_error of 0.5 mV, met. Hysteresis, see R32.
+   * - R23
+     - Slice B's preamplifier outputs run down on Metal4 across slice A's SA1 straps, and no offset or decision row judges slice B.
+     - serious
+     - The offset and decision benches judge both slices (see R28 and R31). Pair row B is drawn 1 um lower, which takes slice B's outputs' coupling to slice A's SA1 nets from 0.247 to 0.195 fF. Each slice's outputs coming down on its own side, one layer change of each SA1 output at mirror positions and equal clock distances are not drawn yet.
+     - SLICE_B_STATUS
+   * - R24
+     - Without mismatch every model parameter is under 0.7 mV, so a model of the ideal taps alone passes model_agreement, and the model's circuit fault left the slice stuck.
+     - serious
+     - The model bench on three fixed-seed mismatch samples at tt (R34), wrong models failing in pytest (R35), and the fault mux_select_both_on, in which the mux's PMT gate also conducts in test mode, so that every slice decides on a pulled bus.
+     - Project row model_agreement_mismatch at tt: MODEL_MM_STATUS. The mux fault on a copy, sample 1 at tt: 3.02 mV against 1 mV, with every slice deciding (model bench run directly on the patched netlist). The fault is entered against model_agreement_mismatch.
+   * - R25
+     - Two exchanged pair entries pass DRC and LVS, and the crossed-drain patch applied only by offset.
+     - minor
+     - The layout script computes the centre of every placed finger of eight matched groups (the preamplifier pairs of each slice and of both, the SA1 pairs likewise, and each slice's loads) and stops before writing the GDS when a group's nets do not share one centre within 5 nm. The own-test fault layout_exchanged_pair makes slice A's preamplifier row read VREF VIN VREF VIN. Every fault patch applies without offset or fuzz.
+     - On a patched copy `make -B layout` stops with the centroid message and writes no GDS. Slice A's SA1 row as PNPN or NPNP and a swapped load pair were each caught in their group by hand. The crossed-drain fault still builds and fails LVS. Both entries are in the drawn core's configuration: LAYOUT_FAULT_STATUS
    * - R26
      - The preamplifier's tail was 18 to 26 mV into triode on tap 7 at ff_hot, and the pair 10 mV short on tap 1 at ss_cold.
      - minor
@@ -211,6 +226,11 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - minor
      - Both hysteresis benches judge taps 1, 4 and 7 and print the worst.
      - Hysteresis benches at every corner, each tap printed beside the worst.
+   * - R28
+     - The testmode row judged the two slices of tap 4, and the decision bench timed slice A only.
+     - minor
+     - TESTMODE_FIX
+     - TESTMODE_STATUS
    * - R29
      - The drawn core's apertures ran from -279 to -395 ps and were judged at -280 ps.
      - minor
@@ -221,6 +241,11 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - minor
      - Every command bench runs its simulations one after another.
      - Whole CI run pinned to two cores: 69 min 32 s on 29308f5, and 64 min 57 s on ab4ca2e with the whole-channel hysteresis bench (datasheet, section 11).
+   * - R31
+     - A slice that never switches prints 24.997 mV in every sample, so its sigma is 0 and offset_sigma reads met.
+     - serious
+     - OFFSET_FIX
+     - OFFSET_STATUS
    * - R32
      - A fast ladder alone leaves the drawn core's own hysteresis and a part that the other cores add.
      - serious
@@ -231,6 +256,16 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - serious
      - Project row aperture_error of 50 ps, (20 - 9.75 - 3) mV over 150 mV/ns. The mux's PMT gate doubled, which took tap 7's lag at ss_cold from -349 to -293 ps. The bench reads each tap on the half whose slice is in reset through the crossing. The judge's aperture is -234 ps, the middle of the final drawing's range over the judged corners and the crossings.
      - Aperture bench on the final drawing: -218 to -268 ps over taps 1, 4 and 7 at the judged corners and -196 to -270 ps at the crossings, so at most 34 ps and 38 ps from -234 ps, met. Channel rows at every corner in the final run.
+   * - R34
+     - A core bisected in a deck of its own gets other mismatch draws than the same core in the test path.
+     - serious
+     - The model bench fits each core in place on the test path's netlist, with the same instances in the same order and the bus forced through 200 ohm, and prints the delvto of the core's tap-side input device from both decks.
+     - Model bench at tt, three samples: the device's delvto agrees in both decks (+3.10, -2.36 and -2.85 mV), while a deck of the core alone draws +1.03 mV in sample 1. Agreement 0.23, 0.22 and 0.18 mV (model bench, samples 1 to 3 at tt, run while the bench was built).
+   * - R35
+     - A sign flip of the ladder error moves the prediction by under 1 mV, and a descending staircase holds no hysteresis term.
+     - serious
+     - Wrong models against a stored record of tt sample 2 (tests/cases/model_mismatch_tt.json, written by tests/cases/model_record.sh), and the hysteresis sign tested on an ascending staircase.
+     - pytest: the fitted model agrees within 0.22 mV on the record, slice A's and B's offsets exchanged give 5.61 mV, offsets dropped 5.08 mV and reversed 9.95 mV, all failing 1 mV. The offset taken at the neighbouring tap agrees within 0.23 mV, because the test path holds one core that serves taps 1, 4 and 7. That case stays in as an expected failure and is listed in signoff/pending.
    * - R36
      - Revision 4 would add at least 5700 s of CPU to the whole run.
      - serious
