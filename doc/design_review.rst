@@ -229,8 +229,8 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
    * - R28
      - The testmode row judged the two slices of tap 4, and the decision bench timed slice A only.
      - minor
-     - TESTMODE_FIX
-     - TESTMODE_STATUS
+     - The decision bench holds one core copy for each slice at taps 1 and 7, each input changing at the other slice's edges, and prints the worst of both slices. Three taps at three corners would cost about 2900 s more CPU than the run-time budget holds, so the testmode row judges both slices of tap 1 at ss_cold, of tap 4 at tt and of tap 7 at ff_hot, and the datasheet states that coverage.
+     - Decision bench at ss_cold while it was built: slice A 0.728 and 0.707 ns, slice B 0.723 and 0.704 ns at -40 C and 85 C. Testmode bench: 0.117 mV at ss_cold (tap 1), 0.086 mV at tt (tap 4) and 0.086 mV at ff_hot (tap 7), both phases. Final run: FINAL_DEC_TM.
    * - R29
      - The drawn core's apertures ran from -279 to -395 ps and were judged at -280 ps.
      - minor
@@ -244,8 +244,8 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
    * - R31
      - A slice that never switches prints 24.997 mV in every sample, so its sigma is 0 and offset_sigma reads met.
      - serious
-     - OFFSET_FIX
-     - OFFSET_STATUS
+     - The offset bench bisects slices A and B in one transient, each trial level settled 1.5 ns before its slice's aperture, and prints vos_mv for slice A, which the locked rows read, and vos_b_mv for slice B, which the project rows offset_sigma_b and offset_sigma_b_stretch judge at the locked limits. The sign-off command takes one value a sample for a statistic. Each sample prints stuck_slices, the slices whose search ends at the 25 mV edge of its bracket or that answer the 50 mV reference wrongly, and the project row offset_stuck holds it at 0 in every sample.
+     - A copy with slice B's preamplifier output tied to VSS (schematic core, three samples at tt): vos_b_mv -24.98 mV and stuck_slices 1 in every sample, so offset_stuck fails and slice B's sigma rows cannot be measured, which fails them too. Final run: FINAL_OFFSET.
    * - R32
      - A fast ladder alone leaves the drawn core's own hysteresis and a part that the other cores add.
      - serious
