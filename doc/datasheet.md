@@ -137,7 +137,7 @@ The judged corners span -219 to -268 ps and the corner crossings -196 to -270 ps
 
 ## 6. Test mode and extractor
 
-In test mode TESTEN is 1 and the tester steps TEST while the sequencer counts one slice's ones. The tester first steps down in 2 mV from 25 mV above the ideal tap and stops one level after the count reaches half the window. It then returns 5 mV above that crossing for one window and steps down in 0.25 mV over 2 mV around it, each step a 16-clock window. The fine staircase is therefore entered from above, with the slice's previous decisions 0, so a slice with hysteresis under 5 mV still shows its crossing there. The extractor takes the threshold as the level where the fine counts cross half the window, interpolated between steps, and fails when no crossing lies inside the sweep or the return window already counts half. The testmode bench runs without mismatch and starts its coarse staircase 8 mV above the tap, where every trip point of the judged corners lies within a few mV of its tap, while a device on the tester starts 25 mV above it to cover a 3-sigma offset.
+In test mode TESTEN is 1 and the tester steps TEST while the sequencer counts one slice's ones. The tester first steps down in 2 mV from 25 mV above the ideal tap and stops one level after the count reaches half the window. It then returns 5 mV above that crossing for one window and steps down in 0.25 mV over 2 mV around it, each step a 16-clock window. The fine staircase is therefore entered from above, with the slice's previous decisions 0, so a slice with hysteresis under 5 mV still shows its crossing there. The extractor takes the threshold as the level where the fine counts cross half the window, interpolated between steps, and fails when no crossing lies inside the sweep or the return window already counts half. The testmode row judges both slices of tap 1 at ss_cold, of tap 4 at tt and of tap 7 at ff_hot, so each of the three taps is checked at one corner only, because three taps at each corner would add about 2900 s of CPU to the sign-off run. The testmode bench runs without mismatch and starts its coarse staircase 8 mV above the tap, where every trip point of the judged corners lies within a few mV of its tap, while a device on the tester starts 25 mV above it to cover a 3-sigma offset.
 
 ```
 python3 -m tekflash.extract COUNTS --window 16     # two columns: level in volts, count
@@ -179,7 +179,9 @@ The model gives each slice's test-mode threshold as
 
     threshold(k, phase) = VRT - k (VRT - VRB) / 8 + ladder_error(k) + offset(k, phase)
 
-for a descending staircase. An ascending staircase adds hysteresis(k, phase), the trip-point shift after a decision of 1. The noise estimate sets the slope of the counts, and a slice whose hysteresis exceeds its noise latches once a noisy 1 falls inside its band, which lifts the reading of a window slightly above the noiseless trip point. The model bench takes the parameters from block runs at the same corner: the ladder's .op with its 1 ohm references, tf_core bisected at each of the seven tap voltages in both directions (the offset moves with the common mode), and the noise bench's .noise. It then runs the tester's procedure on the model, bisects the transistors on the full test path (tester pin, mux, ladder and extracted core) at taps 1, 4 and 7 for both phases, and prints the worst difference as model.error_mv.
+for a descending staircase. An ascending staircase adds hysteresis(k, phase), the trip-point shift after a decision of 1 with the partner slice on the previous level, as the hysteresis row defines it. The noise estimate sets the slope of the counts, and a slice whose hysteresis exceeds its noise latches once a noisy 1 falls inside its band, which lifts the reading of a window slightly above the noiseless trip point. The model bench takes the parameters from runs at the same corner: the ladder's .op with its 1 ohm references, the noise bench's .noise, and the core bisected in place on the test path's own netlist at each of the seven tap voltages in both directions, with the bus forced to the trial level through 200 ohm. The kit draws each instance's mismatch in netlist order, so the fit keeps the path's instances in the path's order, and the bench prints the mismatch draw (delvto) of the core's tap-side input device from both decks as a check. It then runs the tester's procedure on the model, bisects the transistors on the full test path (tester pin, mux, ladder and extracted core) at taps 1, 4 and 7 for both phases, and prints the worst difference as model.error_mv. Without mismatch model_agreement judges it at the three corners. With mismatch, three fixed-seed samples at tt fit and compare taps 1, 4 and 7 alone, and the project row model_agreement_mismatch holds every sample within 1 mV.
+
+The test path holds one core, which serves every judged tap at its tap's common mode. The model's tests therefore catch a model with slice A's and B's offsets exchanged, dropped or reversed on a stored record of one mismatch sample (tt sample 2, tests/cases/model_mismatch_tt.json, written by tests/cases/model_record.sh), but not a model that takes each offset at the neighbouring tap, whose offsets differ by under 0.1 mV on one core. That case stays in the tests as an expected failure and is listed in signoff/pending.
 
 The parameters of the three corners are committed in tekflash/parameters, as the model bench wrote them in the CI run of commit d031d62 (`make model-parameters` from that run), and are summarised below. The bisections resolve 0.1 mV, so each offset and hysteresis is known to about 0.05 mV. With no mismatch every core is alike, and the slices differ by their tap's common mode and phase only.
 
@@ -212,9 +214,15 @@ Note that the CKB domain holds a single flip-flop, so the clock tree leaves it o
 
 ## 9. Layout
 
-The drawn core is tf_core: the bias cell, the preamplifier and both slices of one threshold. The preamplifier's pair is a cross-quad with dummies, its rppd loads are interleaved, and the SA1 pairs of the two slices share one common-centroid row pair. The slices are mirror images about the centre line. The layout is drawn by a KLayout script placing the kit's PCells, and passes the kit's DRC and LVS through `signoff run signoff/tf_core.toml`. The core measures 66.3 um by 148.0 um (9816 um2 in the CI run of commit d031d62). Each slice's two preamplifier outputs run on their own track spans with their spines 4.8 um apart and the VP cascodes outside the VN cascodes, which leaves 0.70 fF between slice A's outputs and 0.78 fF between slice B's, and each slice's output-side load segments sit on its own side of the load row. Slice B's VPB carries 18 um of extra track and slice A's VPA 6 um, set on each slice's systematic offset.
+The drawn core is tf_core: the bias cell, the preamplifier and both slices of one threshold. The preamplifier's pair is a cross-quad with dummies, its rppd loads are interleaved, and the SA1 pairs of the two slices share one common-centroid row pair. The slices are mirror images about the centre line. The layout is drawn by a KLayout script placing the kit's PCells, and passes the kit's DRC and LVS through `signoff run signoff/tf_core.toml`. The core measures 66.3 um by 148.0 um (9816 um2 in the CI run of commit d031d62). Each slice's two preamplifier outputs run on their own track spans with their spines 4.8 um apart and the VP cascodes outside the VN cascodes, which leaves 0.70 fF between slice A's outputs and 0.78 fF between slice B's, and each slice's output-side load segments sit on its own side of the load row. Slice B's VPB carries 18 um of extra track and slice A's VPA 6 um, set on each slice's systematic offset. Pair row B sits 1 um lower than pair row A, so that slice B's outer gate track runs 1.5 um under row A. Slice B's outputs still come down across slice A's SA1 straps, with 0.195 fF between them in the extraction, and without mismatch the two slices' offsets lie within 0.15 mV of each other (offset bench at the three corners). The mirrored drawing of slice B's outputs is listed in signoff/pending.
+
+Before it writes the GDS, the script computes the centre of every placed finger of eight matched groups, the preamplifier pairs of each slice and of both slices, the SA1 pairs likewise, and each slice's loads, and it stops with a centroid message when the nets of a group do not share one centre within 5 nm. LVS compares device classes and sizes and cannot see placement order, so the check holds the matching patterns that LVS passes. The fault layout_exchanged_pair exchanges two entries of slice A's preamplifier row and is caught by that check, and layout_crossed_drains crosses two drain wires and is caught by LVS.
 
 ![tf_core layout](tf_core_layout.png)
+
+The input pairs of both slices are shown below, as drawn by `make layout-picture`.
+
+![tf_core input pairs](tf_core_pairs.png)
 
 ## 10. Plots
 
