@@ -274,13 +274,14 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    error_mv = worst(predicted, measured)[1]
     record = {
         "generator": "benches/model.py, the model bench of signoff/tekflash.toml, "
                      "as tests/cases/model_record.sh runs it",
         "header":    Path(settings["SIGNOFF_HEADER"]).read_text().splitlines()[0],
         "corner":    settings["SIGNOFF_CORNER"],
         "seed":      os.environ.get("SIGNOFF_SEED", ""),
-        "error_mv":  worst(predicted, measured)[1],
+        "error_mv":  error_mv,
         "slices": [{"tap": tap, "phase": phase,
                     "ladder_error_v": slice_.ladder_error, "offset_v": slice_.offset,
                     "hysteresis_v": slice_.hysteresis, "noise_v": slice_.noise,
@@ -303,7 +304,7 @@ def main(argv=None):
     ladder_error = max(abs(voltage - model.ideal_tap(tap, VRT_LEVEL, VRB_LEVEL))
                        for tap, (voltage, _) in ladder_taps.items())
     trips = {key: slices[key].trip(0) for key in judged}
-    print(f"error_mv = {worst(predicted, measured)[1]:.4f}")
+    print(f"error_mv = {error_mv:.4f}")
     print(f"trip_error_mv = {worst(trips, measured)[1]:.4f}")
     print(f"offset_max_mv = {max(abs(slice_.offset) for slice_ in slices.values()) * 1e3:.4f}")
     print(f"hysteresis_max_mv = {max(slice_.hysteresis for slice_ in slices.values()) * 1e3:.4f}")
