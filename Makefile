@@ -51,10 +51,12 @@ PARAMETERS := $(foreach corner,$(CORNERS),tekflash/parameters/$(corner).json)
 model: $(PARAMETERS)
 	$(PYTHON) -m tekflash.model $(PARAMETERS) --pulses $(PULSES) --seed 1 --aperture-ps $(APERTURE_PS)
 
-# Copies the parameters that the model bench of the last sign-off run wrote.
-model-parameters:
+# Fits all fourteen slices at each corner and commits their parameters.
+model-parameters: layout
 	for corner in $(CORNERS); do \
-	  cp build/signoff/tekflash/spec/model/$$corner/model_parameters.json \
+	  signoff sim $(CONFIG) model_fit --corner $$corner --samples 0 \
+	    --out build/model_fit/$$corner || exit 1; \
+	  cp build/model_fit/$$corner/spec/model_fit/$$corner/model_parameters.json \
 	     tekflash/parameters/$$corner.json || exit 1; \
 	done
 

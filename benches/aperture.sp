@@ -53,6 +53,8 @@ Cqb7  qb7 0 5f
 .save v(src) v(vdd) v(ckb) v(xdut.vin) v(xdut.vref1) v(xdut.vref4) v(xdut.vref7)
 + v(xdut.xc1.vpb) v(xdut.xc1.vnb) v(xdut.xc4.vpb) v(xdut.xc4.vnb) v(xdut.xc7.vpb) v(xdut.xc7.vnb)
 + v(xdut.xc1.xb_ck1)
+* KLU gives the same apertures at tt to 0.01 ps in 0.8 of the time.
+.options klu
 .tran 2p 8.4n
 
 * The preamplifier output of core k crosses zero when the bus passes its tap,

@@ -5,7 +5,10 @@ tekflash channel bench
 .include cells/tf_slice.spice
 .include cells/tf_core.spice
 .include cells/tekflash.spice
-.option method=gear reltol=1e-4
+
+* KLU and reltol 1e-3 give the same codes and power at tt as reltol 1e-4
+* (code error 1 LSB, 0 bubbles, 73 instants; 4.147 mW), in 0.4 of the time.
+.option method=gear reltol=1e-3 klu
 
 .include benches/channel_fixture.spice
 

@@ -64,15 +64,18 @@ XLD   dqa1 dqa2 dqa3 dqa4 dqa5 dqa6 dqa7 dqb1 dqb2 dqb3 dqb4 dqb5 dqb6 dqb7 chan
 + v(xu.xc1.vna) v(xu.xc4.vna) v(xu.xc7.vna) v(xd.xc1.vna) v(xd.xc4.vna) v(xd.xc7.vna)
 
 * KLU gives the same figures here in two thirds of the time. It is kept out
-* of decks with .noise, where it fails.
-.options klu
+* of decks with .noise, where it fails. reltol 1e-3 gives the same six trip
+* points at tt as the sign-off's 1e-4, in 0.55 of the time.
+.options klu reltol=1e-3
 .tran 5p 4.4n 0 20p
 
 * ----------------------------------------------------------------------------
 * Trip points of taps 1, 4 and 7
 * ----------------------------------------------------------------------------
 
-* Both copies are bisected side by side in a bracket of 3 mV about the tap.
+* Both copies are bisected side by side in five steps over 1.5 mV either
+* side of the tap, to 0.09 mV; every trip point of the three corners lies
+* within 0.9 mV of its tap without mismatch (CI run of f36b5f4).
 * A search that ends at an edge of it is run again over 25 mV, and one that
 * ends there too is a stuck slice, which prints the full bracket as its
 * hysteresis. Each tap's node differences are read at 2.7 ns, within the
@@ -82,8 +85,8 @@ XLD   dqa1 dqa2 dqa3 dqa4 dqa5 dqa6 dqa7 dqb1 dqb2 dqb3 dqb4 dqb5 dqb6 dqb7 chan
 let hyst_mv = 0
 foreach tap 1 4 7
   let centre = 0.8 - 0.02 * $tap
-  let half = 3e-3
-  let steps = 6
+  let half = 1.5e-3
+  let steps = 5
   let pass = 0
   while pass < 2
     let lou = centre - half

@@ -236,15 +236,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches.model")
     parser.add_argument("--record", type=Path,
                         help="write the record of the fit and the path's trips here too")
+    parser.add_argument("--all-taps", action="store_true",
+                        help="fit all fourteen slices and write the model's parameters")
     args = parser.parse_args(argv)
 
     began = time.monotonic()
     try:
         settings = environment(CELLS)
 
-        # A mismatch sample fits and judges taps 1, 4 and 7 alone.
+        # The row judges taps 1, 4 and 7, so only their slices are fitted,
+        # and the parameters of all fourteen are written by --all-taps.
         sample = bool(os.environ.get("SIGNOFF_SEED"))
-        fitted = JUDGED_TAPS if sample else range(1, model.TAPS + 1)
+        if args.all_taps and sample:
+            raise BenchError("--all-taps writes the parameters of a corner without mismatch")
+        fitted = range(1, model.TAPS + 1) if args.all_taps else JUDGED_TAPS
 
         ladder_taps = ladder(settings)
         noise_v = noise(settings)
@@ -255,10 +260,11 @@ def main(argv=None):
             trips = core_trips(settings, tap, phase, taps[tap])
             slices[(tap, phase)] = fitted_slice(tap, phase, taps[tap], *trips, noise_v)
 
-        if not sample:
+        if args.all_taps:
             channel = model.Channel(list(slices.values()), settings["SIGNOFF_CORNER"])
-            parameters = channel.parameters("benches/model.py, the model bench of "
-                                            "signoff/tekflash.toml")
+            parameters = channel.parameters("benches/model.py --all-taps, the model_fit "
+                                            "bench of signoff/tekflash.toml, as make "
+                                            "model-parameters runs it")
             (settings["SIGNOFF_DIR"] / PARAMETERS).write_text(
                 json.dumps(parameters, indent=1) + "\n")
 

@@ -49,10 +49,15 @@ Cqb   qb 0 5f
 .nodeset v(xdut.xa.xlat.l)=0 v(xdut.xa.xlat.ln)={vdd}
 + v(xdut.xb.xlat.l)=0 v(xdut.xb.xlat.ln)={vdd}
 .save v(qa) v(qb) v(t4) v(vdd)
-.tran 5p 62n 0 20p
+
+* reltol 1e-3 moves each trip point by 0 to 0.1 mV against the sign-off's
+* 1e-4 (6 samples at tt, both slices), against a sigma near 3 mV, in 0.63 of
+* the time.
+.options reltol=1e-3
+.tran 5p 50n 0 20p
 
 * ----------------------------------------------------------------------------
-* Both trip points, ten steps of one transient
+* Both trip points, eight steps of one transient, to 0.2 mV
 * ----------------------------------------------------------------------------
 
 * Each answer is read 1.9 ns after its edge, at the last time point of a
@@ -70,7 +75,7 @@ let mid_b = 0
 let stuck_a = 0
 let stuck_b = 0
 let k = 0
-while k < 10
+while k < 8
 
   * slice A's reference
   let read_at = 2.9e-9 + k * 6e-9

@@ -31,10 +31,11 @@ START_CLOCKS  = 4
 BRACKET        = 8e-3
 RESOLUTION     = 0.02e-3
 
-# The benches run without mismatch, so every trip point lies within a few mV
-# of its tap. The coarse staircase starts 8 mV above the tap, where a device
-# on the tester starts 25 mV above it to cover a 3-sigma offset.
-COARSE_SPAN    = 8e-3
+# The benches run without mismatch, so every trip point lies within 1.5 mV
+# of its tap. The coarse staircase starts 4 mV above the tap, where a device
+# on the tester starts 25 mV above it to cover a 3-sigma offset. A trip point
+# above the first level fails the bench, as no crossing is found.
+COARSE_SPAN    = 4e-3
 
 SELECT_BASE   = {"a": 0, "b": 8}   # SEL of tap 1, one code a tap above it
 
@@ -200,14 +201,17 @@ def measure_threshold(settings, image, tap, phase):
     report_counts(slice_name, "coarse", coarse, coarse_counts)
 
     # The fine run starts on the last coarse level, below the crossing, and
-    # spends one window above it before the fine staircase.
+    # spends one window above it before the fine staircase. The threshold
+    # rests on the first crossing from the top, so the run halts one level
+    # after it, as the coarse run does.
     return_level, fine = extract.fine_plan(coarse, coarse_counts, WINDOW)
     levels = [return_level] + fine
     counts = count_levels(settings, image, tap, phase, "fine", levels,
-                          lead=coarse[len(coarse_counts) - 1])
+                          lead=coarse[len(coarse_counts) - 1], halts=True)
     report_counts(slice_name, "fine", levels, counts)
 
-    return extract.fine_threshold(return_level, counts[0], fine, counts[1:], WINDOW)
+    return extract.fine_threshold(return_level, counts[0], fine[:len(counts) - 1],
+                                  counts[1:], WINDOW)
 
 
 def report_counts(slice_name, stage, levels, counts):
