@@ -329,7 +329,7 @@ def write_summary(readme, configurations):
     print(f"{readme}: results summary")
 
 
-def write_flow(datasheet, signoff):
+def write_flow(datasheet, signoff, label):
     log = signoff / "spec" / "flow" / "tt" / "command.log"
     if not log.is_file():
         raise PlotError(f"{log} is missing")
@@ -337,7 +337,7 @@ def write_flow(datasheet, signoff):
                                     ("cells", "flip_flops", "cell_area_um2", "die_area_um2"))
     body = (f"The routed block holds {cells:.0f} cells, {flip_flops:.0f} of them flip-flops, "
             f"with {area:.0f} um2 of cell area in a {die:.0f} um2 die, as the flow's final "
-            f"report gives them ({log}).")
+            f"report gives them (flow bench, {label}).")
     datasheet.write_text(replace_between(datasheet.read_text(), FLOW_BEGIN, FLOW_END, body,
                                          datasheet))
 
@@ -366,7 +366,7 @@ def main(argv):
                       [("signoff/tekflash.toml", signoff), ("signoff/tf_core.toml", core)],
                       label if len(argv) == 5 else
                       f"{label} and signoff run signoff/tf_core.toml ({core})")
-        write_flow(out / "datasheet.md", signoff)
+        write_flow(out / "datasheet.md", signoff, label)
         write_summary(out.parent / "README.md",
                       [("signoff/tekflash.toml", signoff, label if len(argv) == 5 else run_label(signoff)),
                        ("signoff/tf_core.toml", core, label if len(argv) == 5 else

@@ -205,17 +205,17 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - Slice B's preamplifier outputs run down on Metal4 across slice A's SA1 straps, and no offset or decision row judges slice B.
      - serious
      - The offset and decision benches judge both slices (see R28 and R31). Pair row B is drawn 1 um lower, which takes slice B's outputs' coupling to slice A's SA1 nets from 0.247 to 0.195 fF. Each slice's outputs coming down on its own side, one layer change of each SA1 output at mirror positions and equal clock distances are not drawn yet.
-     - Offset bench without mismatch, both slices: slice B within 0.15 mV of slice A at the three corners. CI run of f36b5f4: slice B's offset sigma 2.66, 2.46 and 3.14 mV at tt, ss_cold and ff_hot over 30 samples, met against 5 mV (its 3 mV stretch row missed at ff_hot), and slice B's decision within the decision row. The drawing items are open and listed in signoff/pending.
+     - Offset bench without mismatch, both slices: slice B within 0.15 mV of slice A at the three corners. CI run of f9c569d: slice B's offset sigma 2.67, 2.45 and 3.14 mV at tt, ss_cold and ff_hot over 30 samples, met against 5 mV (its 3 mV stretch row missed at ff_hot), and slice B's decision within the decision row. The drawing items are open and listed in signoff/pending.
    * - R24
      - Without mismatch every model parameter is under 0.7 mV, so a model of the ideal taps alone passes model_agreement, and the model's circuit fault left the slice stuck.
      - serious
      - The model bench on three fixed-seed mismatch samples at tt (R34), wrong models failing in pytest (R35), and the fault mux_select_both_on, in which the mux's PMT gate also conducts in test mode, so that every slice decides on a pulled bus.
-     - Project row model_agreement_mismatch at tt: 0.22, 0.22 and 0.19 mV in samples 1 to 3 (CI run of f36b5f4), met. The mux fault on a copy, sample 1 at tt: 3.02 mV against 1 mV, with every slice deciding (model bench run directly on the patched netlist). In the CI run of f36b5f4 the fault was entered against model_agreement_mismatch and caught with 3.10, 2.99 and 3.68 mV in the three samples. It is now aimed at model_agreement, whose corners run side by side: a patched copy reads 3.19 mV at tt against 0.22 mV without the fault, and 0.32 mV at ss_cold, where the NMOS half barely conducts (model bench on the patched copy, one corner each).
+     - Project row model_agreement_mismatch at tt: 0.22, 0.18 and 0.19 mV in samples 1 to 3 (CI run of f9c569d), met. The mux fault on a copy, sample 1 at tt: 3.02 mV against 1 mV, with every slice deciding (model bench run directly on the patched netlist). In the CI run of f36b5f4 the fault was entered against model_agreement_mismatch and caught with 3.10, 2.99 and 3.68 mV in the three samples. It is now aimed at model_agreement, which costs less now that the bench fits taps 1, 4 and 7 alone; the sign-off runs a fault's corners one after another. In the CI run of f9c569d it was caught with 3.15 mV at tt and 18.52 mV at ff_hot, and read 0.31 mV at ss_cold, where the NMOS half barely conducts. Without the fault the same run reads 0.22, 0.31 and 0.11 mV at tt, ss_cold and ff_hot.
    * - R25
      - Two exchanged pair entries pass DRC and LVS, and the crossed-drain patch applied only by offset.
      - minor
      - The layout script computes the centre of every placed finger of eight matched groups (the preamplifier pairs of each slice and of both, the SA1 pairs likewise, and each slice's loads) and stops before writing the GDS when a group's nets do not share one centre within 5 nm. The own-test fault layout_exchanged_pair makes slice A's preamplifier row read VREF VIN VREF VIN. Every fault patch applies without offset or fuzz.
-     - On a patched copy `make -B layout` stops with the centroid message and writes no GDS. Slice A's SA1 row as PNPN or NPNP and a swapped load pair were each caught in their group by hand. The crossed-drain fault still builds and fails LVS. Both entries are in the drawn core's configuration: both caught in the CI run of f36b5f4, tf_core SIGNOFF PASS.
+     - On a patched copy `make -B layout` stops with the centroid message and writes no GDS. Slice A's SA1 row as PNPN or NPNP and a swapped load pair were each caught in their group by hand. The crossed-drain fault still builds and fails LVS. Both entries are in the drawn core's configuration: both caught in the CI run of f9c569d, tf_core SIGNOFF PASS.
    * - R26
      - The preamplifier's tail was 18 to 26 mV into triode on tap 7 at ff_hot, and the pair 10 mV short on tap 1 at ss_cold.
      - minor
@@ -230,7 +230,7 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - The testmode row judged the two slices of tap 4, and the decision bench timed slice A only.
      - minor
      - The decision bench holds one core copy for each slice at taps 1 and 7, each input changing at the other slice's edges, and prints the worst of both slices. Three taps at three corners would cost about 2900 s more CPU than the run-time budget holds, so the testmode row judges both slices of tap 1 at ss_cold, of tap 4 at tt and of tap 7 at ff_hot, and the datasheet states that coverage.
-     - Decision bench at ss_cold while it was built: slice A 0.728 and 0.707 ns, slice B 0.723 and 0.704 ns at -40 C and 85 C. Testmode bench: 0.117 mV at ss_cold (tap 1), 0.086 mV at tt (tap 4) and 0.086 mV at ff_hot (tap 7), both phases. Final run: decision 0.730 ns at -40 C and 0.710 ns at 85 C over both slices, testmode 0.133 mV at tt, 0.102 mV at ss_cold and 0.102 mV at ff_hot (CI run of f36b5f4), met.
+     - Decision bench at ss_cold while it was built: slice A 0.728 and 0.707 ns, slice B 0.723 and 0.704 ns at -40 C and 85 C. Testmode bench: 0.117 mV at ss_cold (tap 1), 0.086 mV at tt (tap 4) and 0.086 mV at ff_hot (tap 7), both phases. Final run: decision 0.730 ns at -40 C and 0.710 ns at 85 C over both slices, testmode 0.086 mV at tt, 0.102 mV at ss_cold and 0.070 mV at ff_hot (CI run of f9c569d), met.
    * - R29
      - The drawn core's apertures ran from -279 to -395 ps and were judged at -280 ps.
      - minor
@@ -245,7 +245,7 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - A slice that never switches prints 24.997 mV in every sample, so its sigma is 0 and offset_sigma reads met.
      - serious
      - The offset bench bisects slices A and B in one transient, each trial level settled 1.5 ns before its slice's aperture, and prints vos_mv for slice A, which the locked rows read, and vos_b_mv for slice B, which the project rows offset_sigma_b and offset_sigma_b_stretch judge at the locked limits. The sign-off command takes one value a sample for a statistic. Each sample prints stuck_slices, the slices whose search ends at the 25 mV edge of its bracket or that answer the 50 mV reference wrongly, and the project row offset_stuck holds it at 0 in every sample.
-     - A copy with slice B's preamplifier output tied to VSS (schematic core, three samples at tt): vos_b_mv -24.98 mV and stuck_slices 1 in every sample, so offset_stuck fails and slice B's sigma rows cannot be measured, which fails them too. Final run: no stuck slice in any of the 90 samples, offset_stuck met (CI run of f36b5f4).
+     - A copy with slice B's preamplifier output tied to VSS (schematic core, three samples at tt): vos_b_mv -24.98 mV and stuck_slices 1 in every sample, so offset_stuck fails and slice B's sigma rows cannot be measured, which fails them too. Final run: no stuck slice in any of the 90 samples, offset_stuck met (CI run of f9c569d).
    * - R32
      - A fast ladder alone leaves the drawn core's own hysteresis and a part that the other cores add.
      - serious
@@ -269,8 +269,8 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
    * - R36
      - Revision 4 would add at least 5700 s of CPU to the whole run.
      - serious
-     - Bisections in one transient, brackets of a few mV, KLU in the three whole-channel transients, a shorter test-mode staircase, and the hysteresis fault aimed at the drawn core's short row.
-     - The whole-channel hysteresis bench takes 630 to 730 s a corner. The whole CI run of ab4ca2e pinned to two cores took 64 min 57 s and 7493 s of CPU (datasheet, section 11), within 100 minutes. Commit f36b5f4, with slice B in the offset and decision benches and the model's mismatch samples and fault, took 14 637 s of CPU on six busy cores, and its two-core run was on course for about 140 minutes when it was stopped, so the budget is missed again and listed in signoff/pending.
+     - Bisections in one transient, brackets of a few mV, KLU in the three whole-channel transients, a shorter test-mode staircase, and the hysteresis fault aimed at the drawn core's short row. After f36b5f4: the model bench fits only the taps it judges, fewer bisection steps in the offset and hysteresis benches, a test-mode staircase halted after its crossing, and reltol 1e-3 with KLU where the figures at tt hold (datasheet, section 11).
+     - The whole CI run of ab4ca2e pinned to two cores took 64 min 57 s and 7493 s of CPU, within 100 minutes. Commit f36b5f4, with slice B in the offset and decision benches and the model's mismatch samples and fault, took 14 637 s of CPU on six busy cores, and its two-core run was on course for about 140 minutes when it was stopped. The CI run of f9c569d pinned to two cores took 66 min 28 s and 6818 s of CPU, with a six-core run of the same commit beside it (28 min 41 s, 6437 s), met.
    * - R40
      - More tap capacitance slows a fast ladder.
      - minor

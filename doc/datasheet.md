@@ -69,17 +69,17 @@ Every row of the specification is given below with its figure at each corner. Th
 | Whole channel, 3 ns pulses of 10 to 150 mV through 50 ohm, worst code error at any sampling instant | at most 1 LSB | 1 | 1 | 1 | tf_core extracted | met |
 | Whole channel, thermometer codes with a bubble | at most 0 count | 0 | 0 | 0 | tf_core extracted | met |
 | Whole channel, sampling instants judged | at least 64 count | 73 | 73 | 73 | tf_core extracted | met |
-| Offset sigma of one slice, untrimmed, extracted, at the worst corner | at most 5 mV | 2.831 | 2.755 | 3.007 | tf_core extracted | met |
-| Offset sigma of one slice, untrimmed, stretch | at most 3 mV | 2.831 | 2.755 | 3.007 | tf_core extracted | missed (stretch) |
+| Offset sigma of one slice, untrimmed, extracted, at the worst corner | at most 5 mV | 2.847 | 2.743 | 3.018 | tf_core extracted | met |
+| Offset sigma of one slice, untrimmed, stretch | at most 3 mV | 2.847 | 2.743 | 3.018 | tf_core extracted | missed (stretch) |
 | Clock edge to valid RS output at 5 mV overdrive, extracted, slow corner, 1.08 V | at most 0.9 ns |  | 0.7301 (temp=-40), 0.7096 (temp=85) |  | tf_core extracted | met |
-| Trip-point shift after an opposite decision of 50 mV, extracted | at most 1 mV | 0.375 | 0.75 | 0.1875 | tf_core extracted | met |
+| Trip-point shift after an opposite decision of 50 mV, extracted | at most 1 mV | 0.375 | 0.75 | 0.2812 | tf_core extracted | met |
 | Peak kickback at the PMT input pin, driven through 50 ohm | at most 4 mV | 0.8635 | 0.7139 | 1.493 | tf_core extracted | met |
-| Test-mode thresholds on the extracted slice, 0.25 mV steps, 16-clock window, against a transistor bisection of each trip point | at most 1 mV | 0.1328 | 0.1016 | 0.1016 | tf_core extracted | met |
-| Channel power at 1 GS/s, 1.2 V, 27 C, 0.80 V baseline | at most 10 mW | 4.148 |  |  | tf_core extracted | met |
+| Test-mode thresholds on the extracted slice, 0.25 mV steps, 16-clock window, against a transistor bisection of each trip point | at most 1 mV | 0.0859 | 0.1016 | 0.0703 | tf_core extracted | met |
+| Channel power at 1 GS/s, 1.2 V, 27 C, 0.80 V baseline | at most 10 mW | 4.147 |  |  | tf_core extracted | met |
 | Input-referred noise, rms, estimated from .noise | at most 0.6 mV | 0.2531 | 0.2408 | 0.2728 | estimate on schematic | met (stretch) |
-| Model's test-mode thresholds against the transistors' trip points, worst difference | at most 1 mV | 0.2173 | 0.3195 | 0.1474 | model against tf_core extracted | met |
+| Model's test-mode thresholds against the transistors' trip points, worst difference | at most 1 mV | 0.224 | 0.3118 | 0.1145 | model against tf_core extracted | met |
 | Self-checking sequencer bench around the model, failed checks | at most 0 count | 0 |  |  | RTL in Icarus | met |
-| Self-checking sequencer bench, checks made | at least 100 count | 14632 |  |  | RTL in Icarus | met |
+| Self-checking sequencer bench, checks made | at least 100 count | 14614 |  |  | RTL in Icarus | met |
 | Outputs unknown after reset, Icarus | at most 0 count | 0 |  |  | RTL in Icarus | met |
 | Sequencer setup slack, slow corner, 5% derate | at least 0 ns | 0.2409 |  |  | routed, OpenSTA | met |
 | Sequencer hold slack, slow corner, 5% derate | at least 0 ns | 0.2802 |  |  | routed, OpenSTA | met |
@@ -88,15 +88,15 @@ Every row of the specification is given below with its figure at each corner. Th
 | Sequencer detailed-route violations | at most 0 count | 0 |  |  | routed, OpenSTA | met |
 | PMT pin with a 150 mV step between two samples of one phase, running clocks less stopped clocks | at most 4 mV | 0.9115 | 0.7415 | 1.529 | tf_core extracted | met |
 | taps 1, 4 and 7 at every sampling instant from one period after either edge of a 150 mV pulse, against their idle level | at most 0.5 mV | 0.0072 | 0.0095 | 0.0145 | tf_core extracted | met |
-| Offset sigma of slice B, untrimmed, extracted, at the worst corner | at most 5 mV | 2.661 | 2.457 | 3.139 | tf_core extracted | met |
-| Offset sigma of slice B, untrimmed, stretch | at most 3 mV | 2.661 | 2.457 | 3.139 | tf_core extracted | missed (stretch) |
+| Offset sigma of slice B, untrimmed, extracted, at the worst corner | at most 5 mV | 2.668 | 2.448 | 3.14 | tf_core extracted | met |
+| Offset sigma of slice B, untrimmed, stretch | at most 3 mV | 2.668 | 2.448 | 3.14 | tf_core extracted | missed (stretch) |
 | Slices of the offset bench whose search ends at its 50 mV bracket or that answer the reference wrongly, in every sample | at most 0 count | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8), 0 (sample 9), 0 (sample 10), 0 (sample 11), 0 (sample 12), 0 (sample 13), 0 (sample 14), 0 (sample 15), 0 (sample 16), 0 (sample 17), 0 (sample 18), 0 (sample 19), 0 (sample 20), 0 (sample 21), 0 (sample 22), 0 (sample 23), 0 (sample 24), 0 (sample 25), 0 (sample 26), 0 (sample 27), 0 (sample 28), 0 (sample 29), 0 (sample 30) | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8), 0 (sample 9), 0 (sample 10), 0 (sample 11), 0 (sample 12), 0 (sample 13), 0 (sample 14), 0 (sample 15), 0 (sample 16), 0 (sample 17), 0 (sample 18), 0 (sample 19), 0 (sample 20), 0 (sample 21), 0 (sample 22), 0 (sample 23), 0 (sample 24), 0 (sample 25), 0 (sample 26), 0 (sample 27), 0 (sample 28), 0 (sample 29), 0 (sample 30) | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8), 0 (sample 9), 0 (sample 10), 0 (sample 11), 0 (sample 12), 0 (sample 13), 0 (sample 14), 0 (sample 15), 0 (sample 16), 0 (sample 17), 0 (sample 18), 0 (sample 19), 0 (sample 20), 0 (sample 21), 0 (sample 22), 0 (sample 23), 0 (sample 24), 0 (sample 25), 0 (sample 26), 0 (sample 27), 0 (sample 28), 0 (sample 29), 0 (sample 30) | tf_core extracted | met |
 | static error of the worst tap from the ladder's .op, 1 ohm reference sources | at most 0.5 mV | 0.3891 | 0.3586 | 0.4248 | ladder schematic, .op | met |
 | Aperture at taps 1, 4 and 7 on a 150 mV/ns edge through 50 ohm, clock path included, largest distance from the channel judge's aperture | at most 50 ps | 12.88 | 34.57 | 14.95 | tf_core extracted | met |
-| Model's test-mode thresholds against the transistors' trip points under mismatch, taps 1, 4 and 7, worst difference | at most 1 mV | 0.2156 (sample 1), 0.2203 (sample 2), 0.1938 (sample 3) |  |  | model against tf_core extracted | met |
+| Model's test-mode thresholds against the transistors' trip points under mismatch, taps 1, 4 and 7, worst difference | at most 1 mV | 0.2217 (sample 1), 0.1752 (sample 2), 0.186 (sample 3) |  |  | model against tf_core extracted | met |
 | Drawn core, trip-point shift after an opposite decision of 50 mV by both slices, extracted | at most 1 mV | 0.2344 | 0.4219 | 0.1172 | tf_core extracted | met |
 
-The table was generated from the CI run of f36b5f4.
+The table was generated from the CI run of f9c569d.
 <!-- end of generated results -->
 
 The noise figure comes from .noise of the preamplifier and of SA1 at the start of its integration, both integrated up to 1/(2 x 150 ps) and referred through the preamplifier's gain. It is an estimate, because ngspice has no periodic noise analysis, and its bench holds the schematic blocks.
@@ -141,7 +141,7 @@ The judged corners span -219 to -268 ps and the corner crossings -196 to -270 ps
 
 ## 6. Test mode and extractor
 
-In test mode TESTEN is 1 and the tester steps TEST while the sequencer counts one slice's ones. The tester first steps down in 2 mV from 25 mV above the ideal tap and stops one level after the count reaches half the window. It then returns 5 mV above that crossing for one window and steps down in 0.25 mV over 2 mV around it, each step a 16-clock window. The fine staircase is therefore entered from above, with the slice's previous decisions 0, so a slice with hysteresis under 5 mV still shows its crossing there. The extractor takes the threshold as the level where the fine counts cross half the window, interpolated between steps, and fails when no crossing lies inside the sweep or the return window already counts half. The testmode row judges both slices of tap 1 at ss_cold, of tap 4 at tt and of tap 7 at ff_hot, so each of the three taps is checked at one corner only, because three taps at each corner would add about 2900 s of CPU to the sign-off run. The testmode bench runs without mismatch and starts its coarse staircase 8 mV above the tap, where every trip point of the judged corners lies within a few mV of its tap, while a device on the tester starts 25 mV above it to cover a 3-sigma offset.
+In test mode TESTEN is 1 and the tester steps TEST while the sequencer counts one slice's ones. The tester first steps down in 2 mV from 25 mV above the ideal tap and stops one level after the count reaches half the window. It then returns 5 mV above that crossing for one window and steps down in 0.25 mV over 2 mV around it, each step a 16-clock window. The fine staircase is therefore entered from above, with the slice's previous decisions 0, so a slice with hysteresis under 5 mV still shows its crossing there. The extractor takes the threshold as the level where the fine counts cross half the window, interpolated between steps, and fails when no crossing lies inside the sweep or the return window already counts half. The testmode row judges both slices of tap 1 at ss_cold, of tap 4 at tt and of tap 7 at ff_hot, so each of the three taps is checked at one corner only, because three taps at each corner would add about 2900 s of CPU to the sign-off run. The testmode bench runs without mismatch and starts its coarse staircase 4 mV above the tap, where every trip point of the judged corners lies within 1 mV of its tap, while a device on the tester starts 25 mV above it to cover a 3-sigma offset; a trip point above the first level finds no crossing and fails the bench. The bench also halts its fine run one level after the count reaches half the window, since the extractor reads the first crossing from the top and no later level changes it.
 
 ```
 python3 -m tekflash.extract COUNTS --window 16     # two columns: level in volts, count
@@ -183,19 +183,19 @@ The model gives each slice's test-mode threshold as
 
     threshold(k, phase) = VRT - k (VRT - VRB) / 8 + ladder_error(k) + offset(k, phase)
 
-for a descending staircase. An ascending staircase adds hysteresis(k, phase), the trip-point shift after a decision of 1 with the partner slice on the previous level, as the hysteresis row defines it. The noise estimate sets the slope of the counts, and a slice whose hysteresis exceeds its noise latches once a noisy 1 falls inside its band, which lifts the reading of a window slightly above the noiseless trip point. The model bench takes the parameters from runs at the same corner: the ladder's .op with its 1 ohm references, the noise bench's .noise, and the core bisected in place on the test path's own netlist at each of the seven tap voltages in both directions, with the bus forced to the trial level through 200 ohm. The kit draws each instance's mismatch in netlist order, so the fit keeps the path's instances in the path's order, and the bench prints the mismatch draw (delvto) of the core's tap-side input device from both decks as a check. It then runs the tester's procedure on the model, bisects the transistors on the full test path (tester pin, mux, ladder and extracted core) at taps 1, 4 and 7 for both phases, and prints the worst difference as model.error_mv. Without mismatch model_agreement judges it at the three corners. With mismatch, three fixed-seed samples at tt fit and compare taps 1, 4 and 7 alone, and the project row model_agreement_mismatch holds every sample within 1 mV.
+for a descending staircase. An ascending staircase adds hysteresis(k, phase), the trip-point shift after a decision of 1 with the partner slice on the previous level, as the hysteresis row defines it. The noise estimate sets the slope of the counts, and a slice whose hysteresis exceeds its noise latches once a noisy 1 falls inside its band, which lifts the reading of a window slightly above the noiseless trip point. The model bench takes the parameters from runs at the same corner: the ladder's .op with its 1 ohm references, the noise bench's .noise, and the core bisected in place on the test path's own netlist at the tap voltages of taps 1, 4 and 7, the taps that the row judges, in both directions, with the bus forced to the trial level through 200 ohm. The model_fit bench, which `make model-parameters` runs and no row reads, fits all seven taps in the same way and writes the parameters of all fourteen slices. The kit draws each instance's mismatch in netlist order, so the fit keeps the path's instances in the path's order, and the bench prints the mismatch draw (delvto) of the core's tap-side input device from both decks as a check. It then runs the tester's procedure on the model, bisects the transistors on the full test path (tester pin, mux, ladder and extracted core) at taps 1, 4 and 7 for both phases, and prints the worst difference as model.error_mv. Without mismatch model_agreement judges it at the three corners. With mismatch, three fixed-seed samples at tt fit and compare taps 1, 4 and 7 alone, and the project row model_agreement_mismatch holds every sample within 1 mV.
 
 The test path holds one core, which serves every judged tap at its tap's common mode. The model's tests therefore catch a model with slice A's and B's offsets exchanged, dropped or reversed on a stored record of one mismatch sample (tt sample 2, tests/cases/model_mismatch_tt.json, written by tests/cases/model_record.sh), but not a model that takes each offset at the neighbouring tap, whose offsets differ by under 0.1 mV on one core. That case stays in the tests as an expected failure and is listed in signoff/pending.
 
-The parameters of the three corners are committed in tekflash/parameters, as the model bench wrote them in the CI run of commit f36b5f4 (copied from that run as `make model-parameters` does), and are summarised below. The bisections resolve 0.1 mV, so each offset and hysteresis is known to about 0.05 mV. With no mismatch every core is alike, and the slices differ by their tap's common mode and phase only.
+The parameters of the three corners are committed in tekflash/parameters, as the model bench of commit f36b5f4, which then fitted all seven taps, wrote them in the CI run of that commit, and are summarised below. The design has not changed since; the fit has since moved to reltol 1e-3, which moves the test path's trips at tt by at most 0.05 mV (section 11), and `make model-parameters` has not been run again. The bisections resolve 0.1 mV, so each offset and hysteresis is known to about 0.05 mV. With no mismatch every core is alike, and the slices differ by their tap's common mode and phase only. The table's last two columns are the model bench's figures in the CI run of f9c569d, which fits taps 1, 4 and 7 only.
 
 | Corner | Offset | Hysteresis | Ladder error | Noise | model.error_mv | Model trip against transistors |
 |---|---|---|---|---|---|---|
-| tt | 0.14 to 0.23 mV | 0.20 to 0.39 mV | -0.39 to 0.39 mV | 0.253 mV | 0.217 mV | 0.031 mV |
-| ss_cold | -0.14 to -0.05 mV | 0.48 to 0.67 mV | -0.36 to 0.36 mV | 0.241 mV | 0.320 mV | 0.031 mV |
-| ff_hot | 0.23 to 0.42 mV | 0.20 to 0.20 mV | -0.42 to 0.42 mV | 0.273 mV | 0.147 mV | 0.031 mV |
+| tt | 0.14 to 0.23 mV | 0.20 to 0.39 mV | -0.39 to 0.39 mV | 0.253 mV | 0.224 mV | 0.031 mV |
+| ss_cold | -0.14 to -0.05 mV | 0.48 to 0.67 mV | -0.36 to 0.36 mV | 0.241 mV | 0.312 mV | 0.031 mV |
+| ff_hot | 0.23 to 0.42 mV | 0.20 to 0.20 mV | -0.42 to 0.42 mV | 0.273 mV | 0.115 mV | 0.031 mV |
 
-The noiseless model trip lies within 0.03 mV of the transistors' at every corner. The model's test-mode threshold lies further off, up to 0.32 mV at ss_cold, because the hysteresis now follows the row's definition with the partner slice on the previous level, while the test-mode staircase keeps both slices on one level, and a slice whose hysteresis exceeds its noise latches on a noisy 1, which lifts the model's reading. With the partner on the trial level the hysteresis was at most 0.02 mV at tt, so the two definitions differ by up to about 0.37 mV there. The difference is not measured at the other corners. Under mismatch the three samples at tt agree within 0.19 to 0.22 mV, against offsets of up to 4.9 mV (project row model_agreement_mismatch in the same run).
+The noiseless model trip lies within 0.03 mV of the transistors' at every corner. The model's test-mode threshold lies further off, up to 0.31 mV at ss_cold, because the hysteresis now follows the row's definition with the partner slice on the previous level, while the test-mode staircase keeps both slices on one level, and a slice whose hysteresis exceeds its noise latches on a noisy 1, which lifts the model's reading. With the partner on the trial level the hysteresis was at most 0.02 mV at tt, so the two definitions differ by up to about 0.37 mV there. The difference is not measured at the other corners. Under mismatch the three samples at tt agree within 0.18 to 0.22 mV, against offsets of up to 4.4 mV (project row model_agreement_mismatch in the same run).
 
 `make model` runs 100 000 pulses of the channel bench's shapes (3 ns at half height, 10 to 150 mV, 1 ns edges) at random arrival phases through each corner's parameters, with a seeded noise draw for every decision, and judges each sampling instant as the channel bench does, with the judge's aperture of -234 ps. Its record from the committed parameters is given below. The 1 LSB errors fall on the pulse edges, where the input crosses a tap within the slice's offset and noise of the sampling instant.
 
@@ -212,7 +212,7 @@ tf_seq is checked by a self-checking testbench in Icarus around the model: the s
 The routed sequencer is timed by OpenSTA with its extracted parasitics, one library corner at a time, with a 5 % derate early and late on cells and nets. The slow library is at 1.08 V and 125 C, the fast one at 1.32 V and -40 C. The flow's OpenRCX rules hold one corner, so both libraries use the same nominal parasitics. Its power is the flow's report at the slow library with OpenSTA's default switching activity. Its figures are those of the flow rows in section 4.
 
 <!-- routed sequencer: generated by make datasheet (doc/datasheet.py) from the flow bench -->
-The routed block holds 189 cells, 27 of them flip-flops, with 2921 um2 of cell area in a 19600 um2 die, as the flow's final report gives them (/tmp/ci7/main/build/signoff/tekflash/spec/flow/tt/command.log).
+The routed block holds 189 cells, 27 of them flip-flops, with 2921 um2 of cell area in a 19600 um2 die, as the flow's final report gives them (flow bench, the CI run of f9c569d).
 <!-- end of generated routed sequencer -->
 
 Note that the CKB domain holds a single flip-flop, so the clock tree leaves it on the pin, and that the start synchroniser's first-to-second flip-flop path is the block's worst hold path at the fast library.
@@ -243,26 +243,26 @@ The plots below are made by `make datasheet` from the sign-off run of the channe
 
 ## 11. Run time
 
-Each bench's time is given below. The figures come from the run folders of the CI run of commit f36b5f4, pinned to six cores while a second CI run of the same commit ran on the other two, as the time between a run's deck and its log. Every ngspice run is one thread, so each figure is close to the run's CPU time, but the eight busy cores make each run about a quarter slower than on a quiet machine (the channel bench took 379 s at tt in the eight-core run of d031d62 and 428 s here). The last column gives the runs that one sign-off run makes of the bench.
+Each bench's time is given below. The figures come from the run folders of the CI run of commit f9c569d pinned to two cores (`taskset -c 6,7`), while a second CI run of the same commit ran on the other six, as the time between a run's deck and its log. Every ngspice run is one thread and the sign-off ran two at a time, so each figure is close to the run's CPU time. The last column gives the runs that one sign-off run makes of the bench.
 
 | Bench | tt | ss_cold | ff_hot | Runs in a sign-off run |
 |---|---|---|---|---|
-| channel | 428 s | 425 s | 403 s | 3 corners |
-| offset, both slices, one sample | 27 s | 30 s | 31 s | 30 samples at 3 corners |
-| decision, both slices, -40 C and 85 C | | 54 and 56 s | | ss_cold, and again in two faults |
-| hysteresis, two whole channels | 848 s | 774 s | 863 s | 3 corners |
-| kickback | 196 s | 182 s | 200 s | 3 corners |
-| kickstep | 182 s | 155 s | 164 s | 3 corners |
-| aperture | 144 s | 141 s | 147 s | 3 corners |
-| power | 222 s | | | tt |
+| channel | 140 s | 141 s | 162 s | 3 corners |
+| offset, both slices, one sample (mean of 30) | 10.9 s | 10.7 s | 11.0 s | 30 samples at 3 corners |
+| decision, both slices, -40 C and 85 C | | 42 and 41 s | | ss_cold, and again in two faults |
+| hysteresis, two whole channels | 308 s | 282 s | 346 s | 3 corners |
+| kickback | 160 s | 141 s | 154 s | 3 corners |
+| kickstep | 157 s | 147 s | 160 s | 3 corners |
+| aperture | 108 s | 103 s | 104 s | 3 corners |
+| power | 84 s | | | tt |
 | noise | 1 s | 1 s | 1 s | 3 corners |
-| testmode, one tap a corner | 544 s | 570 s | 571 s | 3 corners |
-| model | 530 s | 508 s | 528 s | 3 corners |
-| model, mismatch samples 1 to 3 | 360, 307 and 402 s | | | tt |
-| model, mux fault, samples 1 to 3 | 395, 707 and 738 s | | | tt, in the fault |
+| testmode, one tap a corner | 240 s | 194 s | 218 s | 3 corners |
+| model, taps 1, 4 and 7 | 127 s | 125 s | 131 s | 3 corners |
+| model, mismatch samples 1 to 3 | 168, 138 and 196 s | | | tt |
+| model, mux fault | 191 s | 155 s | 228 s | 3 corners, one after another, in the fault |
 | sequencer | 1 s | | | one, and again in its fault |
-| flow | 81 s | | | one |
-| drawn core's hysteresis, tf_core | 123 s | 106 s | 130 s | 3 corners, and again in its fault |
+| flow | 107 s | | | one |
+| drawn core's hysteresis, tf_core | 95 s | 91 s | 109 s | 3 corners, and again in its fault |
 
 The whole runs are given below. CPU time is user plus system time of every process of the run, as /usr/bin/time reports it. Each run is `bash .ci/run` in a fresh clone with an empty HOME, so it holds both configurations with their faults, the Python tests and the builds.
 
@@ -274,4 +274,15 @@ The whole runs are given below. CPU time is user plus system time of every proce
 | `bash .ci/run`, pinned to two cores | 2 | ab4ca2e | 64 min 57 s | 7493 s |
 | `bash .ci/run`, pinned to six cores (`taskset -c 0-5`) beside the next run | 6 | f36b5f4 | 63 min 22 s | 14 637 s |
 | `bash .ci/run`, pinned to two cores beside the run above | 2 | f36b5f4 | stopped after 80 min, about 140 min expected | |
-The run of ab4ca2e was made on an otherwise idle machine and holds the design and benches of d031d62. Commit f36b5f4 adds slice B to the offset and decision benches, the model's fit on the test path with its three mismatch samples, and the mux fault, which reruns those three samples and needs the wide bracket at tap 7 in two of them. Together they raise the CPU time by about 5000 s at eight busy cores, and the mux fault alone takes 1840 s. The two-core run of f36b5f4 had finished the channel, decision, hysteresis, kickback, noise, offset, power and testmode benches after 79 minutes, with the model bench, kickstep, aperture, the flow, the faults and the drawn core still to run, and was stopped. At that pace the whole run takes about 140 minutes on two cores, over the 100 minutes of the budget and over CI's 120-minute limit, and the case is listed in signoff/pending. After that run the mux fault was aimed at model_agreement, whose three corners run side by side, in place of the mismatch row's three samples, which ran one after another. Each trip-point bisection runs as one transient that stops at each read, alters the trial level and resumes, every command bench runs its simulations one after another from a bracket of a few mV, the whole-channel transients and the decision bench use KLU, and each transient holds only the periods that its figure needs.
+| `bash .ci/run`, pinned to six cores (`taskset -c 0-5`) beside the next run | 6 | f9c569d | 28 min 41 s | 6437 s |
+| `bash .ci/run`, pinned to two cores (`taskset -c 6,7`) beside the run above | 2 | f9c569d | 66 min 28 s | 6818 s |
+
+Commit f36b5f4 added slice B to the offset and decision benches, the model's fit on the test path with its three mismatch samples, and the mux fault, and its two-core run was on course for about 140 minutes. Commit f9c569d brings the whole run back to 66 min 28 s on two cores, within the 100 minutes that leave margin under CI's 120-minute limit, with every row and fault of f36b5f4. Its changes, each with its figures at tt against the run before it:
+
+- The model bench fits taps 1, 4 and 7, the taps that its rows judge, at every corner; the model_fit bench fits all fourteen slices for `make model-parameters`, and no row reads it. The mux fault runs the model bench at three corners, and the sign-off runs a fault's corners one after another, so this halves the fault's time too.
+- The offset bisection takes eight steps, to 0.2 mV, in place of ten, to 0.05 mV.
+- The hysteresis bisection takes five steps over 1.5 mV either side of the tap in place of six over 3 mV, to the same 0.09 mV; every trip point of the three corners lay within 0.9 mV of its tap in the run of f36b5f4.
+- The test-mode bench starts its coarse staircase 4 mV above the tap in place of 8 mV, and halts its fine run one level after the crossing (section 6).
+- The offset, hysteresis, channel and power decks and the test path's decks run at reltol 1e-3, where the sign-off's options give 1e-4, and the channel, power and aperture decks use KLU. At tt: each offset trip point moved by 0 to 0.1 mV (6 samples, both slices); the hysteresis bench gave the same six trip points; the channel's codes, bubbles and instants were unchanged and the power moved from 4.148 to 4.147 mW; the apertures moved by under 0.01 ps; the model's agreement moved from 0.217 to 0.224 mV and each bisected test-path trip by at most 0.05 mV; one test-mode threshold moved by one 0.25 mV step, because its trip lay within 0.01 mV of a level. In the whole run against f36b5f4, hysteresis at ff_hot reads 0.28 mV against 0.19 mV, one step of its bisection, the offset sigmas move by 0.01 to 0.02 mV, and every figure of the channel, kickback, kickstep, aperture, decision, noise, tap_error and tap_shift rows is the same. The kickback and kickstep decks keep 1e-4, because 1e-3 moved their figures by 2 to 5 % at tt, and the decision deck keeps it too.
+
+Each trip-point bisection runs as one transient that stops at each read, alters the trial level and resumes, every command bench runs its simulations one after another from a bracket of a few mV, and each transient holds only the periods that its figure needs.

@@ -166,3 +166,8 @@ The drawing also moved the apertures, so the judge's aperture moved from -266 to
 ## 19. Offset sigma after the channel's fourth revision
 
 The CI run of commit d031d62 gave an offset sigma of 3.30, 3.17 and 3.59 mV at tt, ss_cold and ff_hot over 30 samples, against 2.95, 2.75 and 3.25 mV before the fast ladder, the wider tail and the redrawn outputs. The binding row of 5 mV holds, and the 3 mV stretch row is now missed at every corner. The taps contribute a sigma of 0.10 mV in the same samples. The redrawn core's extraction lists its devices in another order, so the kit draws other random numbers for them, and a sigma over 30 samples carries about 13 % of spread. The cause has not been separated yet, and the case is listed in signoff/pending.
+
+## 20. The sign-off run over its two-core budget
+
+The CI run of commit f36b5f4 pinned to two cores was on course for about 140 minutes against the 100 of the budget, after slice B joined the offset and decision benches and the model bench gained its fit on the test path, three mismatch samples and the mux fault. The mux fault alone ran three model benches one after another, since the sign-off runs a fault's items in series. The model bench fitted all fourteen slices where its rows judge six, the offset and hysteresis bisections resolved finer than their rows need, and every deck ran at reltol 1e-4, where 1e-3 gives the same figures for the offset, hysteresis, channel, power and test-path benches within their bisection steps at tt. With those changes the CI run of f9c569d took 66 min 28 s on two cores (datasheet, section 11).
+
