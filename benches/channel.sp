@@ -6,8 +6,8 @@ tekflash channel bench
 .include cells/tf_core.spice
 .include cells/tekflash.spice
 
-* KLU and reltol 1e-3 give the same codes and power at tt as reltol 1e-4
-* (code error 1 LSB, 0 bubbles, 73 instants; 4.147 mW), in 0.4 of the time.
+* KLU and reltol 1e-3 give the same codes at tt as reltol 1e-4 (code error
+* 1 LSB, 0 bubbles, 73 instants), in 0.4 of the time.
 .option method=gear reltol=1e-3 klu
 
 .include benches/channel_fixture.spice

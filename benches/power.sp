@@ -6,8 +6,8 @@ tekflash power bench
 .include cells/tf_core.spice
 .include cells/tekflash.spice
 
-* KLU and reltol 1e-3 give the same codes and power at tt as reltol 1e-4
-* (code error 1 LSB, 0 bubbles, 73 instants; 4.147 mW), in 0.4 of the time.
+* KLU and reltol 1e-3 give 4.147 mW at tt against 4.148 mW with reltol 1e-4,
+* in under half the time.
 .option method=gear reltol=1e-3 klu
 
 .include benches/channel_fixture.spice

@@ -34,7 +34,7 @@ MAX_STEP      = "20p"
 # reltol 1e-3 moves the model's agreement at tt from 0.217 to 0.224 mV and
 # each bisected test-path trip by at most 0.05 mV against the sign-off's 1e-4,
 # in half the time; a test-mode threshold moves by one 0.25 mV step where
-# its trip lies within 0.05 mV of a level.
+# its trip lies within 0.01 mV of a level.
 OPTIONS       = "method=gear reltol=1e-3"
 LEAD_CLOCKS   = 4
 TRIP_LEAD     = 1           # clocks before a bisection's first reference sample
