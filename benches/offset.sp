@@ -1,9 +1,12 @@
 tekflash offset bench
 * ============================================================================
-* offset.sp  trip points of slices A and B by bisection, tap 4
+* offset.sp  trip points of slices A and B by bisection
 * ============================================================================
 .include cells/tf_slice.spice
 .include cells/tf_core.spice
+
+* tap under test, 4 unless a row sets it
+.param tap=4
 
 * supplies, references, ladder
 Vdd   vdd   0     {vdd}
@@ -11,8 +14,23 @@ Vrt   vrts  0     0.800
 Vrb   vrbs  0     0.640
 Rrt   vrts  vrt   1
 Rrb   vrbs  vrb   1
-XLAD  vrt vrb t1 t2 t3 t4 t5 t6 t7 0 tf_ladder
-XWT   t4 0 cparasitic c=20f
+Vtap  tap_number 0 {tap}
+.if (tap == 1)
+XLAD  vrt vrb tref t2 t3 t4 t5 t6 t7 0 tf_ladder
+.elseif (tap == 2)
+XLAD  vrt vrb t1 tref t3 t4 t5 t6 t7 0 tf_ladder
+.elseif (tap == 3)
+XLAD  vrt vrb t1 t2 tref t4 t5 t6 t7 0 tf_ladder
+.elseif (tap == 4)
+XLAD  vrt vrb t1 t2 t3 tref t5 t6 t7 0 tf_ladder
+.elseif (tap == 5)
+XLAD  vrt vrb t1 t2 t3 t4 tref t6 t7 0 tf_ladder
+.elseif (tap == 6)
+XLAD  vrt vrb t1 t2 t3 t4 t5 tref t7 0 tf_ladder
+.elseif (tap == 7)
+XLAD  vrt vrb t1 t2 t3 t4 t5 t6 tref 0 tf_ladder
+.endif
+XWT   tref 0 cparasitic c=20f
 
 * clocks, both low until the first CKA edge
 Vcka  ckas  0     PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
@@ -32,7 +50,7 @@ Vwa   window_a 0  PULSE(0 1 1.2n 0.1n 0.1n 1.9n 6n)
 Vwb   window_b 0  PULSE(0 1 4.2n 0.1n 0.1n 1.9n 6n)
 Vtra  trial_a 0   0
 Vtrb  trial_b 0   0
-Bsrc  srcp  0     V = 0.77 + v(window_a) * (v(trial_a) - 0.05) + v(window_b) * (v(trial_b) - 0.05)
+Bsrc  srcp  0     V = {0.85 - 0.02 * tap} + v(window_a) * (v(trial_a) - 0.05) + v(window_b) * (v(trial_b) - 0.05)
 Rsrc  srcp  pmt   50
 Vtst  tsts  0     0.800
 Rtst  tsts  test  50
@@ -40,7 +58,7 @@ Ven   testen 0    0
 XMUX  pmt test testen vin vdd 0 tf_inmux
 XWV   vin   0     cparasitic c=60f
 
-XDUT  vin t4 cka ckb qa qb vdd 0 tf_core
+XDUT  vin tref cka ckb qa qb vdd 0 tf_core
 Cqa   qa 0 5f
 Cqb   qb 0 5f
 
@@ -48,7 +66,7 @@ Cqb   qb 0 5f
 * both phases start in reset, latches start at 0
 .nodeset v(xdut.xa.xlat.l)=0 v(xdut.xa.xlat.ln)={vdd}
 + v(xdut.xb.xlat.l)=0 v(xdut.xb.xlat.ln)={vdd}
-.save v(qa) v(qb) v(t4) v(vdd)
+.save v(qa) v(qb) v(tref) v(tap_number) v(vdd)
 
 * reltol 1e-3 moves each trip point by 0 to 0.1 mV against the sign-off's
 * 1e-4 (6 samples at tt, both slices), against a sigma near 3 mV, in 0.63 of
@@ -152,7 +170,7 @@ let last = length(time) - 1
 let vos_mv = 1e3 * (lo_a + hi_a) / 2
 let vos_b_mv = 1e3 * (lo_b + hi_b) / 2
 let stuck_slices = stuck_a + stuck_b
-let tap_error_mv = 1e3 * (v(t4)[last] - 0.72)
+let tap_error_mv = 1e3 * (v(tref)[last] - 0.8 + 0.02 * v(tap_number)[last])
 let end_ns = 1e9 * time[last]
 print vos_mv vos_b_mv stuck_slices tap_error_mv end_ns
 .endc
