@@ -6,7 +6,7 @@ tekflash noise bench
 
 * supplies and bias
 Vdd   vdd   0     {vdd}
-XBIAS vdd vbn vcas 0 tf_bias
+XBIAS vdd vref vbn vcas 0 tf_bias
 
 * preamplifier at tap 4 with its SA1 loads, the bus driven from 50 ohm
 Vtap  taps  0     0.720

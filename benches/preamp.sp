@@ -6,7 +6,7 @@ tekflash preamplifier bench
 
 * supplies and bias
 Vdd   vdd   0     {vdd}
-XBIAS vdd vbn vcas 0 tf_bias
+XBIAS vdd vref vbn vcas 0 tf_bias
 
 * tap and bus, each through its source impedance
 Vtap  taps  0     0.720
@@ -33,7 +33,9 @@ Cqb   qb    0     5f
 
 * gain, bandwidth and pair drain-source voltage at taps 1, 4 and 7 with the bus at
 * the tap, then the cascode drain-source voltages with the bus at the baseline,
-* cores 2 and 7 steered.
+* cores 2 and 7 steered, and on tap 1 with the bus at the foot of a full pulse.
+* VCAS follows the tap, so core 1 has the highest VCAS and the least room when
+* its tap side carries the tail.
 * A pair tracks the bus while its slice is in reset, so bandwidth_ghz is pair B's;
 * pair A, behind a decided SA1, is printed as decided_ghz.
 .control
@@ -67,12 +69,25 @@ foreach level 0.78 0.72 0.66
   let decided_ghz = min(decided_ghz, bandwidth_a)
   destroy
 end
-alter vin dc = 0.80
-foreach level 0.76 0.66
-  alter vtap dc = $level
+setplot const
+let cascode_pulse_v = 10
+compose steered_taps values 0.76 0.66 0.78
+compose steered_buses values 0.80 0.80 0.64
+let case = 0
+while case < 3
+  let steered_tap = steered_taps[case]
+  let steered_bus = steered_buses[case]
+  alter vtap dc = $&steered_tap
+  alter vin dc = $&steered_bus
   op
-  let cascode_vds_v = min(cascode_vds_v, min(v(vpa) - v(xpre.dpa), v(vpb) - v(xpre.dpb)))
+  let cascode_case = min(min(v(vpa) - v(xpre.dpa), v(vpb) - v(xpre.dpb)), min(v(vna) - v(xpre.dna), v(vnb) - v(xpre.dnb)))
+  if case < 2
+    let const.cascode_vds_v = min(const.cascode_vds_v, cascode_case)
+  else
+    let const.cascode_pulse_v = cascode_case
+  end
   destroy
+  let case = case + 1
 end
 
 * tail current and cascode gate at tap 4
@@ -131,7 +146,7 @@ if k = 4
   let pair_margin_v = pair_worst
 end
 
-print gain_min gain_max bandwidth_ghz decided_ghz out_min out_max pair_vds_v cascode_vds_v
+print gain_min gain_max bandwidth_ghz decided_ghz out_min out_max pair_vds_v cascode_vds_v cascode_pulse_v
 print tail_ua vcas_v tail_margin_v pair_margin_v
 foreach case t1_b64 t1_b80 t7_b64 t7_b80
   foreach device tail a_tap a_bus b_tap b_bus

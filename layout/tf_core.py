@@ -267,10 +267,10 @@ def rows():
                         mos("pre.XMPB2", "dnb VREF s"), mos("pre.XMNB2", "dpb VIN s"), dummy("pre.XMNB2", "VSS"), tap("ptap1")]),
         ("nmos", None, [tap("ptap1"), dummy("pre.XMPA1", "VSS"), mos("pre.XMPA1", "dna VREF s"), mos("pre.XMNA1", "dpa VIN s"),
                         mos("pre.XMNA2", "dpa VIN s"), mos("pre.XMPA2", "dna VREF s"), dummy("pre.XMPA2", "VSS"), tap("ptap1")]),
-        ("nmos", None, [tap("ptap1"), mos("bias.XMC1", "VCAS VCAS vc"), mos("bias.XMC2", "vc vc VSS"),
-                        mos("bias.XMD", "VBN VBN VSS"), mos("pre.XMT", "s VBN VSS"), tap("ptap1")]),
+        ("nmos", None, [tap("ptap1"), mos("bias.XMD", "VBN VBN VSS"), mos("pre.XMT", "s VBN VSS"), tap("ptap1")]),
         ("rppd", None, [resistor("bias.XRB1", "VDD rb", True, "low low"), resistor("bias.XRB2", "rb VBN", True, "low low")]),
         ("rppd", None, [resistor("bias.XRC", "VDD VCAS", True, "low low")]),
+        ("pmos", None, [tap("ntap1"), mos("bias.XMF", "VSS VREF VCAS"), tap("ntap1")]),
         ("cmim", None, [capacitor("bias.XCB", "VBN VSS"), capacitor("bias.XCC", "VCAS VSS")]),
     ]
 
@@ -1192,6 +1192,12 @@ def main():
                     top.insert(pya.CellInstArray(via.cell_index(), move * item.inner * pya.Trans(pya.Vector(nm(sx), nm(sy)))))
                     for metal in ("Metal3", "Metal4"):
                         draw(metal, move * item.inner * square(sx, sy, 0.3))
+        # one n-well over a PMOS row and its taps
+        if kind == "pmos":
+            ends = [x + (-item.width if mirrored else item.width) for item, x, mirrored in row] + [x for _, x, _ in row]
+            height = max(item.finger for item, _, _ in row if hasattr(item, "finger"))
+            draw("NWell", box(min(ends) - 0.31, row_y[index] - 0.31, max(ends) + 0.31, row_y[index] + height + 0.31))
+
         # supply rail, tied to both spines of its supply at the edges
         if kind in ("nmos", "pmos"):
             reach = edge + SPINE if kind == "nmos" else edge

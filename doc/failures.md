@@ -171,3 +171,17 @@ The CI run of commit d031d62 gave an offset sigma of 3.30, 3.17 and 3.59 mV at t
 
 The CI run of commit f36b5f4 pinned to two cores was on course for about 140 minutes against the 100 of the budget, after slice B joined the offset and decision benches and the model bench gained its fit on the test path, three mismatch samples and the mux fault. The mux fault alone ran three model benches one after another, since the sign-off runs a fault's items in series. The model bench fitted all fourteen slices where its rows judge six, the offset and hysteresis bisections resolved finer than their rows need, and every deck ran at reltol 1e-4, where 1e-3 gives the same figures for the offset, hysteresis, channel, power and test-path benches within their bisection steps at tt. With those changes the CI run of f9c569d took 66 min 28 s on two cores (datasheet, section 11).
 
+
+## 21. Offset sigma at the fast corner with a low supply
+
+At ff, 85 C and 1.08 V with bcs passives the two slices of tap 1 had an offset sigma of 6.28 mV (slice A) and 5.92 mV (slice B) over 30 samples, against 5 mV, and taps 2 to 7 fell from 5.37 to 3.72 mV (slice A) and from 5.21 to 4.06 mV (slice B) (`signoff sim signoff/tekflash.toml offset --corner ff_hot --at vdd=1.08 --at tap=K --samples 30`, extracted core). The offset rows ran on tap 4 at the three judged corners, where ff_hot has 1.32 V, so no run reached the case. VCAS came from two stacked diodes fed from VDD through 21 kohm. At 1.08 V their current fell by a third from its value at 1.32 V and VCAS to 0.915 V, so the pair's drains sat too low for its source on the upper taps, the pair ran into triode, and the preamplifier's gain on tap 1 fell to 1.80. With the preamplifier's and the bias cell's mismatch switched off (mm_ok=0 on a copy, schematic, 30 samples on tap 1), the slices alone gave 5.38 and 4.47 mV at 1.08 V and 2.77 and 2.21 mV at 1.32 V, so SA1's own offset, about 9 mV at its input, is the same at both supplies and the gain makes the difference.
+
+Sweeps of an ideal VCAS in the preamp bench, on a copy, found that the VCAS which keeps the gain on tap 1 and 0.15 V across a cascode steered at the baseline lies near 1.05 V at every corner, and that a VCAS 0.26 to 0.28 V above the tap does both at all twelve corners tried. The attempts below were judged on the preamp bench at the judged corners and the crossings, and the kept one on the offset bench.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | PMOS mirror of the tail reference feeding the two diodes | VCAS 0.98 V at ff, 85 C, 1.08 V and 1.14 V at ff_hot: the diodes run in strong inversion on a current that still follows the supply; not kept |
+| 2 | VCAS from the pair's common source through a diode and an rppd, fed by a PMOS mirror | gain 2.78 on tap 1 at ff, 85 C, 1.08 V and 0.174 V across the steered cascode at ff_hot, but the operating point failed at ss_cold for two of five mirror sizes; not kept |
+| 3 | PMOS source follower of the tap, 24 um by 0.5 um, fed from VDD through the former 40 um rppd | gain 2.96 on tap 1 at ff, 85 C, 1.08 V, 3.82 at tt, 3.88 at ss_cold and 3.66 at ff_hot; offset sigma of tap 1 there 3.52 and 2.91 mV; kept |
+
+The follower also brought the preamplifier's gain at ss, 85 C, 1.08 V and at fs, -40 C, 1.08 V back to its saturated value. A pair 1.5 times wider raised the gain on tap 1 at ff, 85 C, 1.08 V to 3.38 with an ideal VCAS of 1.045 V, but it adds about a third to the bus capacitance, which the whole-channel hysteresis at ss_cold cannot spare, and was not drawn. The offset row at that corner is now the project's pair of rows offset_sigma_low_supply and offset_sigma_low_supply_b on tap 1, the worst of the seven taps before and after the change.
