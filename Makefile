@@ -69,7 +69,9 @@ DOC_PYTHON := build/venv/bin/python
 datasheet: layout-picture
 	$(PYTHON) -m venv --system-site-packages build/venv
 	$(DOC_PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
-	signoff sim $(CONFIG) decision --corner ss_cold --samples 0 \
+	# Overdrives under 5 mV lie outside the decision row and may miss it, so the
+	# sweep's verdict is not read; the plot script fails on any missing point.
+	-signoff sim $(CONFIG) decision --corner ss_cold --samples 0 \
 	  --at overdrive=1m,2m,5m,10m,20m --out build/datasheet/decision
 	PYTHONPATH=. $(DOC_PYTHON) doc/datasheet.py build/signoff/tekflash build/signoff/tf_core build/datasheet/decision doc $(if $(RUN),"$(RUN)")
 

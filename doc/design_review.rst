@@ -104,8 +104,8 @@ The second revision replaced the sampled-gate SA1 with a cascoded continuous-tim
    * - R9
      - Cascodes gated from VDD leave under 0.08 V across them in steered cores at ff_hot.
      - serious
-     - tf_bias sets VCAS from two stacked diodes, 0.99 to 1.06 V over the judged corners.
-     - Preamp bench, cascode drain-source voltage with the core fully steered at the baseline: 0.219 V at tt, 0.269 V at ss_cold, 0.181 V at ff_hot (preamp bench, schematic).
+     - tf_bias sets VCAS apart from VDD, first from two stacked diodes and since revision 5 from a PMOS follower of the tap (R41).
+     - Preamp bench, cascode drain-source voltage with the core fully steered at the baseline: 0.181 V at tt, 0.213 V at ss_cold, 0.188 V at ff_hot on commit 8e6dd9f (preamp bench, schematic), met.
    * - R10
      - A fine sweep entered from below reads 16 at every level when the slice's hysteresis exceeds its distance to the last coarse level.
      - serious
@@ -154,8 +154,8 @@ With one output pair shared by the slices, slice B resets on the edge on which s
    * - R16
      - VCAS followed VDD about five times more steeply than the node it must hold, leaving the pair 0.09 V at ss_cold on tap 1 (gain 3.33).
      - serious
-     - VCAS from two stacked diodes, which hardly follow VDD.
-     - Preamp bench at every corner, with the pair's drain-source voltage: gain 3.57 to 3.97, pair drain-source voltage at least 0.122 V and steered cascode at least 0.181 V at the judged corners (schematic). The crossing at ff, 85 C and 1.08 V: a gain of 1.78 on tap 1, the pair 98 mV into triode (crossings record, section 6.1). Three attempts reached at best 3.04 there (crossings record, section 6.3), and the case is listed in signoff/pending.
+     - VCAS from two stacked diodes, which hardly follow VDD. Their current still fell with the supply, and revision 5 takes VCAS from a PMOS follower of the tap (R41).
+     - Preamp bench at every corner on commit 8e6dd9f: gain 3.66 to 3.91, pair drain-source voltage with the bus at the tap at least 0.192 V and steered cascode at least 0.181 V at the judged corners (schematic). At ff, 85 C and 1.08 V the gain on tap 1 is 2.96 with the pair in saturation, under its 3.5 target, which stays listed in signoff/pending (crossings record, section 2).
    * - R17
      - A 6 kohm output node carries about twice the common-mode kick, which can take a steered cascode out of saturation at ff_hot.
      - serious
@@ -220,7 +220,7 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - The preamplifier's tail was 18 to 26 mV into triode on tap 7 at ff_hot, and the pair 10 mV short on tap 1 at ss_cold.
      - minor
      - Tail of 32 um in 16 fingers on a two-finger diode, at the same ratio. The preamp bench prints the tail's and each pair half's Vds and Vdsat with the bus at 0.64 and 0.80 V on taps 1 and 7.
-     - Preamp bench at every corner: the tail keeps at least 40 mV above its Vdsat. The conducting device of a fully steered pair stays 12 to 43 mV into triode at every corner, and 18 to 20 mV short at tt and ss_cold with the bus 20 mV above tap 1. Five VCAS attempts traded it against the cascode's 0.15 V at ff_hot, and the case is listed in signoff/pending.
+     - Preamp bench at every corner on commit 8e6dd9f: the tail keeps at least 39 mV above its Vdsat. With VCAS from the tap (R41) the pair keeps its saturation in every case of the bench, with 50 to 80 mV to spare when the bus is 20 mV above tap 1, except core 7 fully steered at the baseline, 12 mV into triode at tt and 44 mV at ff_hot (R42). That case is listed in signoff/pending.
    * - R27
      - Hysteresis judged at tap 4 alone, while tap 7 was worse on the drawn core.
      - minor
@@ -250,12 +250,12 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - A fast ladder alone leaves the drawn core's own hysteresis and a part that the other cores add.
      - serious
      - The mux's PMT gate at 120 um, so the bus settles at tap 7 at ss_cold, each slice's output-side load segments on its own side of the load row, and each slice's two preamplifier outputs drawn apart (0.70 and 0.78 fF between them, from 1.91 and 2.25 fF). The bench prints the two copies' difference on the tap, VIN, VBN, VCAS and the judged outputs.
-     - Whole-channel hysteresis, attempt 4: 0.47 mV at tt, 0.75 mV at ss_cold, 0.28 mV at ff_hot, and 0.66 and 0.75 mV at the crossings ss 85 C and ff 85 C with wcs passives (design failure notes, section 18), met. Drawn core alone: 0.23, 0.42 and 0.14 mV. The whole channel less the core alone is 0.33 mV at ss_cold against its 0.3 mV budget, listed in signoff/pending.
+     - Whole-channel hysteresis, attempt 4: 0.47 mV at tt, 0.75 mV at ss_cold, 0.28 mV at ff_hot, and 0.66 and 0.75 mV at the crossings ss 85 C and ff 85 C with wcs passives (design failure notes, section 18), met. With the VCAS follower, 0.47, 0.75 and 0.28 mV in the sign-off run of 8e6dd9f and at most 0.84 mV at the crossings (ff 85 C with wcs passives). Drawn core alone: 0.23, 0.42 and 0.14 mV. The whole channel less the core alone is 0.33 mV at ss_cold against its 0.3 mV budget, listed in signoff/pending.
    * - R33
      - A 60 ps aperture row fails and is not derived.
      - serious
      - Project row aperture_error of 50 ps, (20 - 9.75 - 3) mV over 150 mV/ns. The mux's PMT gate doubled, which took tap 7's lag at ss_cold from -349 to -293 ps. The bench reads each tap on the half whose slice is in reset through the crossing. The judge's aperture is -234 ps, the middle of the final drawing's range over the judged corners and the crossings.
-     - Aperture bench on the final drawing: -218 to -268 ps over taps 1, 4 and 7 at the judged corners and -196 to -270 ps at the crossings, so at most 34 ps and 38 ps from -234 ps, met. Channel rows at every corner in the final run.
+     - Aperture bench on the final drawing: -218 to -268 ps over taps 1, 4 and 7 at the judged corners, at most 34 ps from -234 ps. With the VCAS follower, -194 to -270 ps at the crossings, at most 41 ps from it (corner crossings record, section 5.1), met. Channel rows at every corner in the final run.
    * - R34
      - A core bisected in a deck of its own gets other mismatch draws than the same core in the test path.
      - serious
@@ -276,3 +276,38 @@ The landed revision 3 was read as a designer would, netlists, decks, the drawn c
      - minor
      - No capacitance is added. Each tap keeps its 0.51 pF cap_cmim.
      - Whole-channel hysteresis bench with the 0.51 pF taps.
+
+6. Revision 5, the cascode gate from the tap
+============================================
+
+At ff, 85 C and 1.08 V the offset sigma of the tap-1 slices missed its row (R41). The fifth revision sets VCAS with a PMOS source follower of each core's tap, and one reviewer with no part in it read the specification and the revised plan. Findings R42 to R44 are that reviewer's. Figures named "sign-off run" come from `signoff run signoff/tekflash.toml` on commit 8e6dd9f, and crossing figures from the corner crossings record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and status
+   * - R41
+     - ff, 85 C, 1.08 V: diode-stack VCAS fell to 0.915 V, tap 1's gain to 1.80; tap-1 offset sigma 6.28 and 5.92 mV.
+     - serious
+     - VCAS follows the tap through a PMOS follower.
+     - Rows offset_sigma_low_supply: 3.52 and 2.91 mV, met.
+   * - R42
+     - VCAS follows the tap while the pair's source follows the higher of tap and bus, so core 7 at the 0.80 V baseline has its conducting device in triode, which raises its gate-drain coupling to the bus.
+     - serious
+     - None in the circuit. A step above one tap cannot serve core 7 at the baseline and core 1 at its own tap together, and a follower on VRT, as proposed, would raise core 1's VCAS further and need a reference line into every core. The preamp bench reads the case and the kickback benches judge its effect.
+     - Preamp bench: core 7's conducting device 12 mV into triode at tt and 44 mV at ff_hot (43 and 30 mV before), in saturation at ss_cold, listed in signoff/pending. Kickback 0.79, 0.59 and 1.62 mV and kickback step 0.84, 0.61 and 1.66 mV at tt, ss_cold and ff_hot in the sign-off run, and at most 1.95 mV at the crossings, against 4 mV, met.
+   * - R43
+     - The benches that show the bias must hold tf_bias on the tap, and core 1, with the highest VCAS, has the least cascode room when a full pulse steers it to its tap side.
+     - minor
+     - The preamp and noise benches hold tf_bias with VREF on the tap source. The preamp bench prints cascode_pulse_v, tap 1 with the bus at 0.64 V, beside cascode_vds_v at the baseline. In that case the conducting half is the tap side, so its kick reaches the tap and not the bus.
+     - Preamp bench: cascode_vds_v 0.181, 0.213 and 0.188 V at the baseline (0.15 V target met) and cascode_pulse_v 0.121, 0.201 and 0.121 V at tt, ss_cold and ff_hot; fs at 85 C and 1.32 V gives 0.165 and 0.104 V. Tap shift 0.021, 0.009 and 0.030 mV in the sign-off run against 0.5 mV, met.
+   * - R44
+     - The follower's gate adds 0.05 to 0.1 pF to each tap, which slows the ladder and lengthens its memory.
+     - minor
+     - No capacitance is removed. The ladder's rows were run again with the follower in place.
+     - Sign-off run: whole-channel hysteresis 0.47, 0.75 and 0.28 mV (0.375, 0.75 and 0.28 mV before) and tap shift as in R43, met. Crossings: hysteresis at most 0.84 mV (ff, 85 C, wcs passives), met.

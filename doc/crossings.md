@@ -2,11 +2,9 @@
 
 The sign-off judges the channel at three corners (tt, ss_cold and ff_hot). The specification allows any process from 1.08 to 1.32 V and -40 to 85 C, with the passives free to vary against the transistors. The runs recorded here close the combinations that the three judged corners leave out. Each block's shortest bench was run once at each crossing, outside CI, and every figure is given below, failures too.
 
-The runs were made on commit 5662288, with the drawn core and the co-simulation image built by `make layout cosim` beforehand. The crossing corners are defined in crossings/crossings.toml, which includes the sign-off configuration of the channel and adds only [[corner]] entries. The drawn core's own hysteresis bench was run through crossings/tf_core_crossings.toml, which includes the configuration of the drawn core and adds the same corners. Both files lie outside signoff/, so CI never runs them.
+The runs were made on commit 8e6dd9f, the fifth revision of the design, in which a PMOS source follower of each core's tap sets the cascode gates (VCAS), with the drawn core and the co-simulation image built by `make layout cosim` beforehand. They supersede the record of commit 5662288 and of its final drawing, b199a6c, in every figure of sections 2 to 5, and the earlier record's failing cases are closed or given again in section 6 with today's figures. The crossing corners are defined in crossings/crossings.toml, which includes the sign-off configuration of the channel and adds only [[corner]] entries. The drawn core's own hysteresis bench was run through crossings/tf_core_crossings.toml, which includes the configuration of the drawn core and adds the same corners. Both files lie outside signoff/, so CI never runs them.
 
 The sign-off tool extracts the drawn core from build/layout/tf_core.gds by itself, and every bench that holds the core simulates that extraction. These are the decision, offset, hysteresis, aperture and kickback benches and the drawn core's hysteresis bench. The ladder and the input mux are schematics in every bench. The preamplifier and noise benches hold the schematics of the bias, the preamplifier and the slice, and no drawn core.
-
-The design has changed since the earlier record, which was made on a copy from commit 81317db with every block a schematic. The ladder is now eight 38.3 ohm rppd segments fed from 1 ohm reference sources, the input mux's PMT gate PMOS is 120 um in 24 fingers, and the preamplifier's tail is 32 um in 16 fingers on a two-finger diode. The hysteresis bench now holds two whole channels and judges taps 1, 4 and 7, and the aperture bench has a project row. Every figure of the earlier record's sections on the preamplifier, the slice, noise, kickback and device headroom is therefore superseded by the figures below, and so are the diagnostic figures of its failing cases. The earlier attempts at the gain target (section 6.3) and the mismatch runs (section 7) were not repeated, and they are kept as a record of that copy.
 
 ## 1. Corners
 
@@ -27,59 +25,59 @@ The crossing corners are listed below with the judged corners for reference. The
 | ss_cold_bcs | ss | 1.08 V | -40 C | bcs | crossing |
 | ff_hot_wcs | ff | 1.32 V | 85 C | wcs | crossing |
 
-Each run was made by `taskset -c 0-5 signoff sim CONFIG BENCH --corner C --samples 0 -j 1 --out build/x/NAME_C`, where CONFIG is crossings/crossings.toml, or crossings/tf_core_crossings.toml for the drawn core's hysteresis, and NAME is the bench's name, or core_hysteresis for the drawn core. Up to three runs went side by side, each on one thread and in its own output folder. The figures of a run are printed by `signoff sim` on its first line and kept in the run log under that folder. A figure marked **miss** is outside its specification row or design target.
+Each run was made by `signoff sim CONFIG BENCH --corner C --samples 0 -j 1 --out build/x/NAME_C`, where CONFIG is crossings/crossings.toml, or crossings/tf_core_crossings.toml for the drawn core's hysteresis, and NAME is the bench's name, or core_hysteresis for the drawn core. Six runs went side by side, each on one thread and in its own output folder. The figures of a run are printed by `signoff sim` on its first line and kept in the run log under that folder. A figure marked **miss** is outside its specification row or design target.
 
 ## 2. Preamplifier and bias
 
-The preamplifier's design targets, which have no specification row, are a gain of 3.5 to 6, a bandwidth of at least 0.85 GHz, and at least 0.15 V across the cascode with the core fully steered. The preamplifier bench (folders preamp_C) gives the figures below. The bandwidth is that of a pair whose slice is in reset, and decided_ghz is pair A's behind a decided SA1, which has no target. Voltages are in volts.
+The preamplifier's design targets, which have no specification row, are a gain of 3.5 to 6, a bandwidth of at least 0.85 GHz, and at least 0.15 V across the cascode with the core fully steered at the 0.80 V baseline. The preamplifier bench (folders preamp_C) gives the figures below. The bandwidth is that of a pair whose slice is in reset, and decided_ghz is pair A's behind a decided SA1, which has no target. cascode_pulse_v is the cascode of core 1 with the bus at 0.64 V, the foot of a full pulse, which has no target either. VCAS is given at tap 4, and it sits about 0.06 V higher on tap 1 where the supply allows. Voltages are in volts.
 
-| Corner | gain_min | gain_max | bandwidth_ghz | decided_ghz | out_min | out_max | pair_vds_v | cascode_vds_v |
-|---|---|---|---|---|---|---|---|---|
-| ss_hot | **2.48 miss** | 2.95 | 1.01 | 0.60 | 0.832 | 0.842 | 0.117 | 0.250 |
-| ff_cold | 4.93 | 4.97 | 1.24 | 0.69 | 0.966 | 0.981 | 0.181 | 0.198 |
-| ff_hot_low | **1.80 miss** | 2.98 | 1.23 | 0.70 | 0.795 | 0.804 | 0.092 | 0.198 |
-| sf_cold | 3.67 | 3.89 | 1.12 | 0.65 | 0.843 | 0.855 | 0.111 | 0.261 |
-| sf_hot | 3.52 | 3.58 | 1.12 | 0.64 | 0.986 | 1.000 | 0.248 | 0.221 |
-| fs_cold | **3.06 miss** | 4.13 | 1.11 | 0.64 | 0.818 | 0.830 | 0.081 | 0.230 |
-| fs_hot | 3.72 | 3.75 | 1.10 | 0.63 | 0.960 | 0.973 | 0.214 | 0.183 |
-| ss_cold_bcs | 3.56 | 3.61 | 1.26 | 0.73 | 0.858 | 0.870 | 0.132 | 0.287 |
-| ff_hot_wcs | 3.86 | 4.00 | 1.00 | 0.56 | 0.942 | 0.955 | 0.183 | 0.163 |
+| Corner | gain_min | gain_max | bandwidth_ghz | decided_ghz | out_min | out_max | pair_vds_v | cascode_vds_v | cascode_pulse_v | vcas_v |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | **2.97 miss** | 3.00 | 1.01 | 0.60 | 0.831 | 0.842 | 0.188 | 0.205 | 0.163 | 1.045 |
+| ff_cold | 4.95 | 5.06 | 1.23 | 0.69 | 0.965 | 0.981 | 0.284 | 0.164 | 0.098 | 1.133 |
+| ff_hot_low | **2.96 miss** | 3.08 | 1.21 | 0.70 | 0.794 | 0.804 | 0.168 | **0.143 miss** | 0.085 | 1.000 |
+| sf_cold | 3.87 | 3.98 | 1.12 | 0.65 | 0.842 | 0.855 | 0.188 | 0.216 | 0.177 | 1.058 |
+| sf_hot | 3.51 | 3.59 | 1.12 | 0.64 | 0.986 | 1.001 | 0.268 | 0.271 | 0.202 | 1.098 |
+| fs_cold | 4.18 | 4.27 | 1.09 | 0.63 | 0.817 | 0.830 | 0.191 | **0.116 miss** | 0.097 | 1.073 |
+| fs_hot | 3.74 | 3.80 | 1.09 | 0.63 | 0.960 | 0.973 | 0.294 | 0.165 | 0.104 | 1.132 |
+| ss_cold_bcs | 3.58 | 3.68 | 1.25 | 0.73 | 0.857 | 0.870 | 0.194 | 0.234 | 0.222 | 1.077 |
+| ff_hot_wcs | 4.00 | 4.05 | 0.99 | 0.56 | 0.941 | 0.955 | 0.251 | 0.161 | 0.095 | 1.077 |
 
-The gain misses its 3.5 target at ss_hot, ff_hot_low and fs_cold. The upper bound, the bandwidth and the static cascode figure are met at every crossing, with 0.163 V at ff_hot_wcs as the least cascode figure and 1.00 GHz there as the least bandwidth. The gain at sf_hot, which missed in the earlier record (3.43), now meets the target at 3.52.
+The gain misses its 3.5 target at the two crossings at 85 C and 1.08 V, ss_hot (2.97) and ff_hot_low (2.96), where it was 2.48 and 1.80 before the follower. The pair now keeps its saturation on every tap there (section 2.2), so the figure is the saturated gain of a tail current that falls with the supply and with the temperature. fs_cold, which missed with 3.06, meets the target with 4.18. The static cascode figure misses at ff_hot_low (0.143 V) and fs_cold (0.116 V), where it met before with 0.198 and 0.230 V. At both, VCAS lies within 0.01 to 0.08 V of the 1.08 V supply, and the steered output sits low. The bandwidth is met at every crossing, with 0.99 GHz at ff_hot_wcs as the least.
 
 ### 2.1 Gain at each tap
 
-The gain at each tap, with the bus at the tap, is given below as the lower of the two pairs. Tap 1 sits at 0.78 V, tap 4 at 0.72 V and tap 7 at 0.66 V.
+The gain at each tap, with the bus at the tap, is given below as the lower of the two pairs. Tap 1 sits at 0.78 V, tap 4 at 0.72 V and tap 7 at 0.66 V. Tap 1 is no longer the lowest at every corner with a gain miss, since VCAS follows the tap.
 
 | Corner | Tap 1 | Tap 4 | Tap 7 |
 |---|---|---|---|
-| ss_hot | **2.48 miss** | **2.88 miss** | **2.95 miss** |
-| ff_cold | 4.96 | 4.97 | 4.93 |
-| ff_hot_low | **1.80 miss** | **2.58 miss** | **2.98 miss** |
-| sf_cold | 3.67 | 3.89 | 3.86 |
-| sf_hot | 3.58 | 3.56 | 3.52 |
-| fs_cold | **3.06 miss** | 4.03 | 4.13 |
-| fs_hot | 3.72 | 3.75 | 3.73 |
-| ss_cold_bcs | 3.56 | 3.61 | 3.57 |
-| ff_hot_wcs | 3.86 | 3.99 | 4.00 |
+| ss_hot | **2.99 miss** | **3.00 miss** | **2.97 miss** |
+| ff_cold | 5.06 | 5.01 | 4.95 |
+| ff_hot_low | **2.96 miss** | **3.06 miss** | **3.08 miss** |
+| sf_cold | 3.98 | 3.93 | 3.87 |
+| sf_hot | 3.59 | 3.56 | 3.51 |
+| fs_cold | 4.27 | 4.24 | 4.18 |
+| fs_hot | 3.80 | 3.78 | 3.74 |
+| ss_cold_bcs | 3.68 | 3.64 | 3.58 |
+| ff_hot_wcs | 4.05 | 4.03 | 4.00 |
 
 ### 2.2 Device headroom
 
-The preamplifier bench now prints the tail current and VCAS at tap 4, and the drain-source voltage of the tail and of each pair half against the model's own vdss. Those margins are taken with the bus at 0.64 and 0.80 V on taps 1 and 7. The table below gives them in mV, with the least of each as the bench's tail_margin_v and pair_margin_v, where the tap side is the half whose gate is on the tap and the bus side the half whose gate is on the bus. A margin under zero is triode and is set in bold. No target is set for these margins, so they are not counted as misses. The bus-side half with the bus at 0.80 V on tap 7 carries most of the tail current, and it is in triode at eight of the nine crossings.
+The preamplifier bench prints the tail current and VCAS at tap 4, and the drain-source voltage of the tail and of each pair half against the model's own vdss. Those margins are taken with the bus at 0.64 and 0.80 V on taps 1 and 7. The table below gives them in mV, with the least of each as the bench's tail_margin_v and pair_margin_v, where the tap side is the half whose gate is on the tap and the bus side the half whose gate is on the bus. A margin under zero is triode and is set in bold. No target is set for these margins, so they are not counted as misses.
 
 | Corner | tail_ua | vcas_v | Tail, least | Tap side, tap 1, bus 0.64 V | Tap side, tap 7, bus 0.64 V | Bus side, tap 1, bus 0.80 V | Bus side, tap 7, bus 0.80 V | Pair, least |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | 142 | 0.970 | +25 | **-76** | +45 | **-74** | **-92** | **-92** |
-| ff_cold | 250 | 1.050 | +70 | +7 | +146 | +19 | **-11** | **-11** |
-| ff_hot_low | 199 | 0.915 | +71 | **-122** | **-4** | **-117** | **-136** | **-136** |
-| sf_cold | 150 | 0.980 | +51 | **-39** | +89 | **-35** | **-56** | **-56** |
-| sf_hot | 209 | 1.114 | +2 | +37 | +169 | +45 | +20 | +20 |
-| fs_cold | 167 | 0.938 | +86 | **-76** | +50 | **-69** | **-91** | **-91** |
-| fs_hot | 226 | 1.069 | +36 | **-4** | +131 | +6 | **-21** | **-21** |
-| ss_cold_bcs | 156 | 1.005 | +25 | **-16** | +111 | **-14** | **-34** | **-34** |
-| ff_hot_wcs | 216 | 1.031 | +65 | **-35** | +100 | **-24** | **-52** | **-52** |
+| ss_hot | 142 | 1.045 | +27 | **-4** | +82 | **-1** | **-59** | **-59** |
+| ff_cold | 250 | 1.133 | +72 | +105 | +179 | +125 | +21 | +21 |
+| ff_hot_low | 199 | 1.000 | +73 | **-51** | +35 | **-35** | **-106** | **-106** |
+| sf_cold | 151 | 1.058 | +53 | +39 | +129 | +43 | **-18** | **-18** |
+| sf_hot | 209 | 1.098 | **-1** | +57 | +122 | +65 | **-26** | **-26** |
+| fs_cold | 167 | 1.073 | +90 | +31 | +146 | +42 | **-7** | **-7** |
+| fs_hot | 226 | 1.132 | +37 | +72 | +148 | +89 | **-5** | **-5** |
+| ss_cold_bcs | 156 | 1.077 | +28 | +46 | +161 | +49 | +15 | +15 |
+| ff_hot_wcs | 217 | 1.077 | +65 | +26 | +102 | +46 | **-50** | **-50** |
 
-The tail keeps out of triode at every crossing, with 2 mV at sf_hot as the least, on tap 7 with the bus at 0.64 V, which is the tail's worst case at every crossing. In the earlier record the tail was 52 mV into triode there, and sf_hot missed its gain target.
+With the bus at the tap the pair keeps its saturation on every tap at every crossing (pair_vds_v of section 2 against a vdss under 0.19 V). The fully steered cases that remain in triode are core 7 at the baseline, which is the cost of a VCAS that follows the tap (design review, R42), and core 1 fully steered at ss_hot and ff_hot_low, where VCAS cannot rise above the 1.08 V supply. The tail keeps out of triode at every crossing but sf_hot, where it is 1 mV short on tap 7 with the bus at 0.64 V (2 mV in saturation before).
 
 ## 3. Slice
 
@@ -89,69 +87,81 @@ The decision_time row is stated at ss_cold with a temperature sweep over -40 and
 
 | Corner | VDD | tdec_ns at -40 C | sa1_diff_mv at -40 C | tdec_ns at 85 C | sa1_diff_mv at 85 C |
 |---|---|---|---|---|---|
-| ss_hot | 1.08 V | 0.725 | 841 | 0.703 | 713 |
-| ff_cold | 1.32 V | 0.274 | 818 | 0.291 | 545 |
-| ff_hot_low | 1.08 V | 0.448 | 689 | 0.436 | 398 |
-| sf_cold | 1.08 V | 0.571 | 752 | 0.553 | 536 |
-| sf_hot | 1.32 V | 0.333 | 851 | 0.353 | 596 |
-| fs_cold | 1.08 V | 0.561 | 808 | 0.548 | 592 |
-| fs_hot | 1.32 V | 0.327 | 936 | 0.349 | 739 |
-| ss_cold_bcs | 1.08 V | 0.729 | 833 | 0.699 | 699 |
-| ff_hot_wcs | 1.32 V | 0.276 | 834 | 0.293 | 575 |
+| ss_hot | 1.08 V | 0.729 | 836 | 0.704 | 701 |
+| ff_cold | 1.32 V | 0.275 | 804 | 0.293 | 517 |
+| ff_hot_low | 1.08 V | 0.437 | 726 | 0.428 | 482 |
+| sf_cold | 1.08 V | 0.572 | 752 | 0.549 | 548 |
+| sf_hot | 1.32 V | 0.334 | 845 | 0.354 | 581 |
+| fs_cold | 1.08 V | 0.555 | 810 | 0.541 | 636 |
+| fs_hot | 1.32 V | 0.329 | 912 | 0.352 | 679 |
+| ss_cold_bcs | 1.08 V | 0.735 | 827 | 0.705 | 683 |
+| ff_hot_wcs | 1.32 V | 0.276 | 823 | 0.294 | 552 |
 
-Every crossing meets the decision row. The slowest decision is 0.729 ns at ss_cold_bcs, -40 C. SA1's output difference when SA2 fires is at least 398 mV (ff_hot_low at 85 C), so SA2 never decides ahead of SA1.
+Every crossing meets the decision row. The slowest decision is 0.735 ns at ss_cold_bcs, -40 C. SA1's output difference when SA2 fires is at least 482 mV (ff_hot_low at 85 C), so SA2 never decides ahead of SA1.
 
 ### 3.2 Offset without mismatch
 
-The offset bench (folders offset_C) was run once at each crossing with `--samples 0`, so it holds no mismatch and gives the systematic offset of one slice at tap 4, extracted. The offset rows are judged as a sigma over 30 samples, so none applies to these runs. The offsets fall on steps of 0.024 mV, the bisection's resolution.
+The offset bench (folders offset_C) was run once at each crossing with `--samples 0`, so it holds no mismatch and gives the systematic offset of both slices at tap 4, extracted. The offsets fall on steps of 0.2 mV, the bisection's resolution.
 
-| Corner | vos_mv | tap_error_mv |
-|---|---|---|
-| ss_hot | -0.415 | -0.0227 |
-| ff_cold | 0.024 | -0.0224 |
-| ff_hot_low | -0.024 | -0.0208 |
-| sf_cold | -0.073 | -0.0222 |
-| sf_hot | -0.024 | -0.0321 |
-| fs_cold | -0.269 | -0.0258 |
-| fs_hot | -0.269 | -0.0274 |
-| ss_cold_bcs | -0.220 | -0.0241 |
-| ff_hot_wcs | -0.220 | -0.0268 |
+| Corner | vos_mv | vos_b_mv | tap_error_mv |
+|---|---|---|---|
+| ss_hot | 0.098 | 0.098 | -0.0205 |
+| ff_cold | 0.293 | 0.098 | 0.0055 |
+| ff_hot_low | 0.098 | -0.098 | 0.0047 |
+| sf_cold | -0.098 | -0.293 | -0.0103 |
+| sf_hot | 0.293 | 0.098 | -0.0012 |
+| fs_cold | 0.098 | 0.098 | -0.0127 |
+| fs_hot | 0.488 | 0.684 | -0.0022 |
+| ss_cold_bcs | -0.098 | -0.293 | -0.0048 |
+| ff_hot_wcs | 0.293 | 0.098 | -0.0091 |
 
-### 3.3 Whole-channel hysteresis
+### 3.3 Offset with mismatch at 85 C and 1.08 V
+
+The two crossings at 85 C and 1.08 V have the least preamplifier gain, so the offset bench was run there with 30 fixed-seed samples. At ff_hot_low every tap was run (`signoff sim signoff/tekflash.toml offset --corner ff_hot --at vdd=1.08 --at tap=K --samples 30`), and at ss_hot tap 1 (`signoff sim crossings/crossings.toml offset --corner ss_hot --at tap=1 --samples 30`). The figures are the sigma of slice A and slice B in mV, against the 5 mV of the offset rows, with the figures of commit fc372b2, before the follower, in brackets.
+
+| Corner | Tap 1 | Tap 2 | Tap 3 | Tap 4 | Tap 5 | Tap 6 | Tap 7 |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low, slice A | 3.52 (**6.28 miss**) | 3.47 (**5.37 miss**) | 3.39 (4.74) | 3.30 (4.30) | 3.28 (3.99) | 3.29 (3.85) | 3.26 (3.72) |
+| ff_hot_low, slice B | 2.91 (**5.92 miss**) | 2.84 (**5.21 miss**) | 2.86 (4.76) | 2.76 (4.42) | 2.80 (4.24) | 2.79 (4.15) | 2.79 (4.06) |
+| ss_hot, slices A and B | 3.07 and 2.81 | | | | | | |
+
+Tap 1 is the worst tap at ff_hot_low before and after the change, and the project rows offset_sigma_low_supply and offset_sigma_low_supply_b now judge it in every sign-off run. No sample was stuck and no search ended at its bracket.
+
+### 3.4 Whole-channel hysteresis
 
 The hysteresis bench (folders hysteresis_C) holds two whole channels with extracted cores, each on its own ladder, references and bus. The first copy's cores decide 50 mV above the trial level and the second copy's 50 mV below, and slice A's next trip point is bisected on taps 1, 4 and 7. The hysteresis row allows at most 1 mV. The bisection brackets each trip point within 0.047 mV, so a figure is known within 0.094 mV. The last three columns give the range over the three taps of the difference between the copies at the trip points, in mV, for the tap, VBN and VCAS.
 
 | Corner | Tap 1 | Tap 4 | Tap 7 | hyst_mv | Tap difference | VBN difference | VCAS difference |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 0.938 | **1.125 miss** | **1.031 miss** | **1.125 miss** | -0.26 to -0.08 | -1.21 to -0.85 | 0.25 to 0.53 |
-| ff_cold | 0.281 | 0.375 | 0.281 | 0.375 | -0.11 to -0.04 | -0.94 to -0.85 | 0.79 to 0.88 |
-| ff_hot_low | 0.375 | 0.375 | 0.375 | 0.375 | -0.11 to 0.00 | -1.07 to -0.67 | 0.18 to 0.55 |
-| sf_cold | 0.469 | 0.469 | 0.469 | 0.469 | -0.17 to -0.05 | -1.01 to -0.84 | 0.55 to 0.67 |
-| sf_hot | 0.562 | 0.656 | 0.656 | 0.656 | -0.16 to -0.06 | -1.48 to -1.02 | 0.55 to 0.90 |
-| fs_cold | 0.656 | 0.656 | 0.656 | 0.656 | -0.21 to -0.05 | -0.96 to -0.71 | 0.44 to 0.68 |
-| fs_hot | 0.656 | 0.750 | 0.750 | 0.750 | -0.19 to -0.07 | -1.21 to -0.97 | 0.55 to 0.74 |
-| ss_cold_bcs | 0.281 | 0.375 | 0.469 | 0.469 | -0.12 to -0.05 | -1.15 to -0.91 | 0.58 to 0.73 |
-| ff_hot_wcs | **1.031 miss** | **1.219 miss** | **1.031 miss** | **1.219 miss** | -0.28 to -0.09 | -1.07 to -0.91 | 0.50 to 0.66 |
+| ss_hot | 0.562 | 0.656 | 0.656 | 0.656 | -0.27 to -0.10 | -1.22 to -1.00 | -0.05 to 0.07 |
+| ff_cold | 0.094 | 0.188 | 0.094 | 0.188 | -0.15 to -0.06 | -0.94 to -0.88 | -0.24 to 0.04 |
+| ff_hot_low | 0.281 | 0.188 | 0.188 | 0.281 | -0.14 to -0.03 | -1.10 to -0.96 | -0.11 to 0.02 |
+| sf_cold | 0.188 | 0.281 | 0.281 | 0.281 | -0.18 to -0.05 | -1.02 to -0.94 | 0.02 to 0.09 |
+| sf_hot | 0.281 | 0.375 | 0.281 | 0.375 | -0.19 to -0.07 | -1.51 to -1.03 | -0.18 to 0.18 |
+| fs_cold | 0.281 | 0.375 | 0.469 | 0.469 | -0.22 to -0.08 | -0.98 to -0.93 | 0.12 to 0.13 |
+| fs_hot | 0.469 | 0.469 | 0.469 | 0.469 | -0.23 to -0.08 | -1.22 to -1.00 | -0.19 to 0.07 |
+| ss_cold_bcs | 0.188 | 0.281 | 0.375 | 0.375 | -0.13 to -0.05 | -1.15 to -0.96 | 0.09 to 0.18 |
+| ff_hot_wcs | 0.656 | 0.844 | 0.656 | 0.844 | -0.32 to -0.11 | -1.08 to -0.96 | -0.25 to 0.00 |
 
-The row is missed at ss_hot (1.125 mV) and at ff_hot_wcs (1.219 mV), both at tap 4. Each miss exceeds the bisection's uncertainty. Both corners are at 85 C with wcs passives. Section 6.4 treats the case.
+Every crossing meets the row. The largest figure is 0.844 mV at ff_hot_wcs, tap 4, the corner at 85 C with wcs passives, which also gave the largest figure of the earlier record's final drawing (0.75 mV).
 
-### 3.4 Drawn core's hysteresis
+### 3.5 Drawn core's hysteresis
 
 The drawn core's own hysteresis bench (folders core_hysteresis_C, configuration crossings/tf_core_crossings.toml) holds two extracted cores alone, each on a Thevenin tap of the ladder, and bisects taps 1, 4 and 7. The core_hysteresis row allows at most 1 mV. No search ended undecided.
 
 | Corner | Tap 1 | Tap 4 | Tap 7 | hyst_mv | undecided |
 |---|---|---|---|---|---|
-| ss_hot | 0.656 | 0.703 | 0.703 | 0.703 | 0 |
-| ff_cold | 0.211 | 0.211 | 0.211 | 0.211 | 0 |
-| ff_hot_low | 0.188 | 0.258 | 0.281 | 0.281 | 0 |
-| sf_cold | 0.328 | 0.352 | 0.352 | 0.352 | 0 |
-| sf_hot | 0.469 | 0.469 | 0.492 | 0.492 | 0 |
-| fs_cold | 0.328 | 0.398 | 0.398 | 0.398 | 0 |
-| fs_hot | 0.516 | 0.516 | 0.516 | 0.516 | 0 |
-| ss_cold_bcs | 0.258 | 0.281 | 0.281 | 0.281 | 0 |
-| ff_hot_wcs | 0.820 | 0.867 | 0.891 | 0.891 | 0 |
+| ss_hot | 0.422 | 0.422 | 0.422 | 0.422 | 0 |
+| ff_cold | 0.094 | 0.094 | 0.094 | 0.094 | 0 |
+| ff_hot_low | 0.141 | 0.141 | 0.117 | 0.141 | 0 |
+| sf_cold | 0.188 | 0.188 | 0.164 | 0.188 | 0 |
+| sf_hot | 0.234 | 0.258 | 0.234 | 0.258 | 0 |
+| fs_cold | 0.188 | 0.234 | 0.211 | 0.234 | 0 |
+| fs_hot | 0.281 | 0.281 | 0.258 | 0.281 | 0 |
+| ss_cold_bcs | 0.188 | 0.188 | 0.188 | 0.188 | 0 |
+| ff_hot_wcs | 0.539 | 0.516 | 0.492 | 0.539 | 0 |
 
-Every crossing meets the row. The largest figures are again at the two corners at 85 C with wcs passives, 0.891 mV at ff_hot_wcs and 0.703 mV at ss_hot.
+Every crossing meets the row, with 0.539 mV at ff_hot_wcs as the largest.
 
 ## 4. Noise
 
@@ -159,37 +169,37 @@ The noise figures below were made by the noise bench (folders noise_C). They are
 
 | Corner | vn_mv | preamp_mv | sa1_mv | gain |
 |---|---|---|---|---|
-| ss_hot | 0.407 | 0.297 | 0.804 | 2.88 |
-| ff_cold | 0.172 | 0.162 | 0.292 | 4.97 |
-| ff_hot_low | 0.440 | 0.315 | 0.795 | 2.58 |
-| sf_cold | 0.241 | 0.192 | 0.566 | 3.89 |
+| ss_hot | 0.393 | 0.287 | 0.804 | 3.00 |
+| ff_cold | 0.172 | 0.162 | 0.292 | 5.01 |
+| ff_hot_low | 0.378 | 0.274 | 0.795 | 3.06 |
+| sf_cold | 0.239 | 0.191 | 0.566 | 3.93 |
 | sf_hot | 0.284 | 0.256 | 0.442 | 3.56 |
-| fs_cold | 0.234 | 0.186 | 0.573 | 4.03 |
-| fs_hot | 0.271 | 0.244 | 0.445 | 3.75 |
-| ss_cold_bcs | 0.254 | 0.201 | 0.563 | 3.61 |
-| ff_hot_wcs | 0.260 | 0.234 | 0.448 | 3.99 |
+| fs_cold | 0.225 | 0.180 | 0.573 | 4.24 |
+| fs_hot | 0.271 | 0.244 | 0.445 | 3.78 |
+| ss_cold_bcs | 0.253 | 0.201 | 0.563 | 3.64 |
+| ff_hot_wcs | 0.258 | 0.233 | 0.448 | 4.03 |
 
-Every corner meets the stretch row. The estimate rises to 0.41 and 0.44 mV at ss_hot and ff_hot_low because the preamplifier's gain falls there (section 2), which leaves less of SA1's noise divided out.
+Every corner meets the stretch row. The estimate is highest at ss_hot and ff_hot_low, where the preamplifier's gain is lowest (section 2), which leaves more of SA1's noise.
 
 ## 5. Channel timing and kickback
 
 ### 5.1 Aperture
 
-The aperture bench (folders aperture_C) gives the clock path and the preamplifier's lag behind the PMT source on a 150 mV/ns edge at taps 1, 4 and 7, through the mux and the extracted core. The aperture is the clock path less the lag, and aperture_error_ps is its largest distance from the channel judge's aperture of -266 ps. The aperture_error row allows at most 50 ps. Times are in ps.
+The aperture bench (folders aperture_C) gives the clock path and the preamplifier's lag behind the PMT source on a 150 mV/ns edge at taps 1, 4 and 7, through the mux and the extracted core. The aperture is the clock path less the lag, and aperture_error_ps is its largest distance from the channel judge's aperture of -234 ps. The aperture_error row allows at most 50 ps. Times are in ps.
 
 | Corner | Clock path | Lag at tap 1 | Lag at tap 4 | Lag at tap 7 | Aperture at tap 1 | Aperture at tap 4 | Aperture at tap 7 | aperture_error_ps |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | 89 | 349 | 361 | 382 | -260 | -272 | -293 | 27.2 |
-| ff_cold | 45 | 272 | 274 | 286 | -228 | -230 | -241 | 38.2 |
-| ff_hot_low | 61 | 304 | 304 | 308 | -243 | -243 | -247 | 22.8 |
-| sf_cold | 74 | 307 | 310 | 325 | -233 | -235 | -250 | 33.0 |
-| sf_hot | 54 | 303 | 310 | 323 | -249 | -256 | -269 | 16.9 |
-| fs_cold | 73 | 318 | 324 | 344 | -245 | -251 | -271 | 21.2 |
-| fs_hot | 54 | 312 | 318 | 332 | -258 | -264 | -278 | 12.4 |
-| ss_cold_bcs | 88 | 302 | 306 | 335 | -214 | -218 | -247 | **52.1 miss** |
-| ff_hot_wcs | 47 | 320 | 329 | 341 | -274 | -283 | -294 | 28.4 |
+| ss_hot | 89 | 330 | 337 | 357 | -241.6 | -248.5 | -267.9 | 33.9 |
+| ff_cold | 45 | 254 | 257 | 267 | -209.8 | -212.2 | -222.4 | 24.2 |
+| ff_hot_low | 61 | 282 | 284 | 288 | -220.7 | -222.5 | -227.4 | 13.3 |
+| sf_cold | 74 | 288 | 289 | 303 | -213.6 | -214.4 | -228.7 | 20.4 |
+| sf_hot | 54 | 285 | 290 | 300 | -231.0 | -235.7 | -245.8 | 11.8 |
+| fs_cold | 73 | 296 | 300 | 322 | -223.2 | -227.4 | -249.4 | 15.4 |
+| fs_hot | 54 | 294 | 299 | 310 | -240.0 | -244.6 | -256.5 | 22.5 |
+| ss_cold_bcs | 88 | 282 | 286 | 315 | -193.9 | -198.3 | -226.6 | 40.1 |
+| ff_hot_wcs | 47 | 302 | 308 | 317 | -255.5 | -261.3 | -270.2 | 36.2 |
 
-The row is missed at ss_cold_bcs, where tap 1's aperture is -214 ps, 52.1 ps from the judge's. The bcs passives shorten the preamplifier's lag there while the slow transistors keep the clock path long. Over the nine crossings the aperture runs from -214 ps (ss_cold_bcs, tap 1) to -294 ps (ff_hot_wcs, tap 7), a span of 80 ps. An aperture of -254 ps, the middle of that span, would lie within 41 ps of every crossing's value, but the judge's aperture belongs to the sign-off configuration and was not changed here.
+Every crossing meets the row. Over the nine crossings the aperture runs from -193.9 ps (ss_cold_bcs, tap 1) to -270.2 ps (ff_hot_wcs, tap 7), and the largest distance from -234 ps is 40.1 ps at ss_cold_bcs.
 
 ### 5.2 Kickback
 
@@ -197,37 +207,27 @@ The kickback bench (folders kickback_C) holds the whole channel with extracted c
 
 | Corner | kick_mv | bus_mv | bus_charge_fc | cascode_min_v | Tap 1 | Tap 4 | Tap 7 |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 0.84 | 1.60 | 0.09 | **0.111 miss** | 0.22 | 0.30 | 0.17 |
-| ff_cold | 1.36 | 2.31 | 0.66 | **0.036 miss** | 0.43 | 0.65 | 0.42 |
-| ff_hot_low | 1.31 | 2.04 | 0.98 | **0.053 miss** | 0.36 | 0.48 | 0.26 |
-| sf_cold | 1.08 | 1.75 | 0.38 | **0.127 miss** | 0.26 | 0.39 | 0.23 |
-| sf_hot | 1.02 | 1.78 | 0.51 | **0.049 miss** | 0.30 | 0.46 | 0.29 |
-| fs_cold | 1.23 | 2.21 | 0.20 | **0.095 miss** | 0.33 | 0.41 | 0.24 |
-| fs_hot | 0.93 | 1.75 | 0.83 | **0.025 miss** | 0.29 | 0.39 | 0.27 |
-| ss_cold_bcs | 0.77 | 1.50 | 0.20 | 0.161 | 0.22 | 0.35 | 0.20 |
-| ff_hot_wcs | 1.72 | 2.57 | 1.34 | **0.007 miss** | 0.43 | 0.44 | 0.31 |
+| ss_hot | 0.56 | 1.13 | 0.31 | **0.078 miss** | 0.24 | 0.41 | 0.29 |
+| ff_cold | 1.21 | 2.11 | 0.74 | **0.022 miss** | 0.89 | 1.42 | 1.03 |
+| ff_hot_low | 1.49 | 2.24 | 1.75 | **0.023 miss** | 0.39 | 0.64 | 0.50 |
+| sf_cold | 0.80 | 1.37 | 0.34 | **0.091 miss** | 0.32 | 0.59 | 0.43 |
+| sf_hot | 1.04 | 1.77 | 0.51 | **0.071 miss** | 0.67 | 1.03 | 0.70 |
+| fs_cold | 0.63 | 1.28 | 0.98 | **0.024 miss** | 0.25 | 0.45 | 0.37 |
+| fs_hot | 1.07 | 1.88 | 1.01 | **0.018 miss** | 0.57 | 0.79 | 0.64 |
+| ss_cold_bcs | 0.63 | 1.27 | 0.18 | **0.114 miss** | 0.25 | 0.45 | 0.31 |
+| ff_hot_wcs | 1.95 | 2.91 | 1.44 | **0.008 miss** | 0.57 | 0.92 | 0.72 |
 
-Every crossing meets the kickback row, with 1.72 mV at ff_hot_wcs as the largest. The cascode target is missed at eight of the nine crossings, down to 0.007 V at ff_hot_wcs, and only ss_cold_bcs keeps 0.161 V. Section 6.2 treats the case.
+Every crossing meets the kickback row, with 1.95 mV at ff_hot_wcs as the largest (1.72 mV in the earlier record). The dynamic cascode figure misses its target at every crossing, now ss_cold_bcs too (0.114 V, 0.161 V before), and section 6.3 treats the case.
 
 ## 6. Failing cases
 
-### 6.1 Preamplifier gain at hot and low-supply corners
+### 6.1 Preamplifier gain and offset at 85 C and 1.08 V
 
-The gain falls below 3.5 at ss_hot (2.48), ff_hot_low (1.80) and fs_cold (3.06). The slice still decides correctly at each of them (section 3), so the preamplifier keeps working, but it misses its target. Two causes add up, as in the earlier record.
+In the earlier record the gain fell to 2.48 at ss_hot, 1.80 at ff_hot_low and 3.06 at fs_cold. VCAS then came from two stacked diodes fed from VDD, and it fell to 0.915 V at ff_hot_low, so the pair ran into triode on the upper taps. The slices were not run with mismatch at the crossings then. A later run found the offset sigma of tap 1 at ff_hot_low at 6.28 and 5.92 mV against 5 mV, which is the fault behind revision 5 (design failure notes, section 21). With the follower the pair keeps its saturation on every tap at every crossing, the gain at fs_cold meets its target, and the offset sigma at 85 C and 1.08 V lies between 2.76 and 3.52 mV on every tap (section 3.3). The gain at ss_hot and ff_hot_low, 2.97 and 2.96, is the saturated gain of a tail at (VDD - Vgs)/R, and it stays under the 3.5 target. Section 6.2 gives the earlier attempts at it. A bias that blends a constant-gm current into the tail is the candidate left.
 
-The first is the pair's headroom at tap 1. The pair's drains sit at VCAS less the cascode's Vgs, while its source follows the tap, so the pair's Vds shrinks as the tap rises and as VCAS falls. VCAS comes from two 1 um diodes fed by a resistor from VDD, and it is 0.915 V at ff_hot_low, 0.938 V at fs_cold and 0.970 V at ss_hot. There the least pair Vds with the bus at the tap is 0.092, 0.081 and 0.117 V, and the tap-side half at tap 1 with the bus at 0.64 V is 122, 76 and 76 mV into triode (section 2.2). The gain at tap 1 is the lowest of the three taps at each of these corners.
+### 6.2 Earlier attempts at the gain target
 
-The second is the bias. The tail current is (VDD - Vgs) / R, so it falls with the supply, and the pair's gm/Id falls with temperature at a given current. This alone explains ss_hot at tap 7 (2.95), where the tap-side half keeps 45 mV of margin with the bus at 0.64 V. At ff_hot_low the gain is 2.98 at tap 7, where the tap-side half sits at the edge of saturation (-4 mV with the bus at 0.64 V).
-
-The changes proposed in the earlier record still apply. They are a bias whose current rises with temperature and does not fall with the supply, a VCAS that follows the tap, and a wider pair. The attempts of section 6.3 were made on the earlier copy.
-
-### 6.2 Cascode collapse at the clock edges
-
-The kickback bench's cascode_min_v misses the 0.15 V target at eight crossings, with 0.007 V at ff_hot_wcs, 0.025 V at fs_hot, 0.036 V at ff_cold, 0.049 V at sf_hot and 0.053 V at ff_hot_low as the lowest. The static figure of section 2 is 0.163 to 0.287 V at the same corners, so the collapse is set by the clock edges. The figures are lowest where the transistors are fast or hot, and only ss_cold_bcs keeps the target. The earlier record traced the dip on the schematic copy to the charge that SA1's input gates draw from the preamplifier outputs when SA1's tail turns on, through a source of about 6 kohm. That diagnostic run was not repeated on the current design, and its figures are superseded. The kickback row is met at every crossing in spite of the collapse. The next step proposed in the earlier record stands, which is to measure the charge drawn from VPA and VNA at each edge and reduce it at its source, each remedy paid for in decision time or bandwidth.
-
-### 6.3 Attempts at the gain target
-
-Three changes to the bias and the preamplifier were tried on a copy of the project taken from commit 1dc68b5, before the tail and the ladder were changed, and none met every target. Attempt 3 was run by the preamplifier bench at every corner. Attempts 1 and 2 were screening runs, in which the preamplifier bench's decks were run again by ngspice with only tf_bias and tf_pre exchanged. The cells of the attempts were not kept in the project, and none was repeated on the current design.
+Three changes to the bias and the preamplifier were tried on a copy of the project taken from commit 1dc68b5, before the tail and the ladder were changed, and none met every target. Attempt 3 is the ancestor of revision 5's follower, on a pair twice as wide and with the old loads; revision 5 keeps today's pair and loads and the follower's own rppd. Attempt 3 was run by the preamplifier bench at every corner. Attempts 1 and 2 were screening runs, in which the preamplifier bench's decks were run again by ngspice with only tf_bias and tf_pre exchanged. The cells of the attempts were not kept in the project, and none was repeated on the current design.
 
 1. One diode from VCAS to the pair's common source (node s) in place of the two stacked diodes, with XRC at half its length, so that VCAS follows the tap. It moved only 34 mV for 120 mV of tap, because the resistor's current changes the diode's Vgs, and in a steered core it follows the bus.
 2. Sizes only: the pair at twice its width in 3 um fingers (w = 12 um, ng = 4), loads at l = 9 um and the diodes at l = 4 um. About eight other sets of sizes were screened and did worse.
@@ -253,32 +253,9 @@ The least gain over the taps and the steered cascode's drain-source voltage of e
 
 Attempt 3 held the bandwidth, the cascode and the upper gain bound at every corner of that copy, but its gain stayed under 3.5 at the three corners at 1.08 V and 85 C, where the bias sets the gain. With the tail at (VDD - Vgs) / R, the saturated gain ran from about 2.9 at 1.08 V and 85 C to about 5.0 at 1.32 V and -40 C, a ratio of 1.75, while the target band of 3.5 to 6 allows 1.71. The current design keeps that bias, and its gain away from the headroom limit runs from 2.95 (ss_hot, tap 7) to 4.97 (ff_cold), a ratio of 1.68, so the bias alone still uses up nearly all of the band. A screening run of attempt 3 with a constant-gm reference in place of the resistor gave 3.61 to 5.35 at every corner, but its tail current rose to 390 uA at ff_hot and left the steered cascode 0.066 to 0.127 V at seven corners. Its start-up was not checked. A reference that blends the two currents, with a rise of 15 to 20 % from cold to hot, is the candidate left.
 
-### 6.4 Whole-channel hysteresis at 85 C with wcs passives
+### 6.3 Cascode collapse at the clock edges
 
-Both cases are met on the final drawing (section 6.5). The whole-channel hysteresis misses its 1 mV row at ss_hot (1.125 mV) and ff_hot_wcs (1.219 mV), both worst at tap 4. The drawn core alone gives 0.703 and 0.867 mV at tap 4 of the same corners (section 3.4), the two largest of its nine figures, so the whole channel adds 0.42 and 0.35 mV there. The copies' taps differ by up to 0.26 and 0.28 mV at these two corners, the largest tap differences of the nine, so the ladder's memory of the previous decisions accounts for part of the excess. The ladder's rppd segments are 41.5 ohm at wcs against 38.3 ohm typical. The bias nodes differ between the copies by 0.7 to 1.5 mV on VBN and 0.2 to 0.9 mV on VCAS over the crossings, including those that meet the row, so the bias alone does not set the difference between the corners. No change was tried here. The next step is to split the excess between the ladder, the bias and the core, for example by running the bench at ss_hot with ideal taps in place of the ladder.
-
-### 6.5 Runs on the final drawing
-
-After these runs the drawing of each slice's preamplifier outputs changed (design failure notes, section 18, attempt 4). The cases that had failed were run again on commit b199a6c, with the same commands, and are given below. The figures of sections 2 to 5 for the benches that hold the drawn core were not all made again, so they stand for commit 5662288.
-
-| Bench | Corner | Taps 1, 4 and 7 | Worst | Row |
-|---|---|---|---|---|
-| hysteresis | ss_hot | 0.56, 0.66, 0.66 mV | 0.66 mV | met (1 mV) |
-| hysteresis | ff_hot_wcs | 0.66, 0.75, 0.66 mV | 0.75 mV | met (1 mV) |
-
-The lighter preamplifier outputs moved every aperture by 15 to 30 ps towards the clock edge. The aperture bench on the final drawing gave the apertures below at each tap, and the judge's aperture moved to -234 ps, the middle of their range, where every one lies within 38 ps.
-
-| Corner | Tap 1 | Tap 4 | Tap 7 |
-|---|---|---|---|
-| ss_hot | -240.7 ps | -250.9 ps | -267.9 ps |
-| ff_cold | -209.4 ps | -211.9 ps | -222.1 ps |
-| ff_hot_low | -224.1 ps | -227.2 ps | -228.2 ps |
-| sf_cold | -214.8 ps | -215.7 ps | -228.8 ps |
-| sf_hot | -228.6 ps | -235.4 ps | -246.3 ps |
-| fs_cold | -227.7 ps | -232.6 ps | -249.5 ps |
-| fs_hot | -238.3 ps | -244.1 ps | -256.0 ps |
-| ss_cold_bcs | -196.5 ps | -199.5 ps | -226.9 ps |
-| ff_hot_wcs | -252.8 ps | -260.8 ps | -270.0 ps |
+The kickback bench's cascode_min_v misses the 0.15 V target at every crossing, with 0.008 V at ff_hot_wcs, 0.018 V at fs_hot, 0.022 V at ff_cold, 0.023 V at ff_hot_low and 0.024 V at fs_cold as the lowest. The static figure of section 2 is 0.116 to 0.271 V at the same corners, so the collapse is set by the clock edges, when SA1's input gates draw their charge from the preamplifier outputs. The figures fell at seven of the nine crossings with the follower, because VCAS now rides 0.28 to 0.38 V above each tap and core 2 has a higher VCAS than before. The kickback row is met at every crossing in spite of the collapse, with its largest figure 1.95 mV against 4 mV. The next step is to measure the charge drawn from VPA and VNA at each edge and reduce it at its source, each remedy paid for in decision time or bandwidth.
 
 ## 7. Mismatch runs
 
@@ -306,21 +283,21 @@ With full mismatch at tt the sigma was 2.22 mV and the mean -1.16 mV over 12 sam
 
 ## 8. Runs not made
 
-The channel, power, kickstep, testmode and model benches were not run at the crossings, and no bench was run at a supply other than a crossing's own. The earlier record's run of the preamplifier at ff_hot_wcs moved to 1.08 V was not repeated. No bench was run at the judged corners for this record. No failing case was mended, and every miss of sections 2, 3, 5 and 6 stands as measured.
+The channel, power, kickstep, testmode and model benches were not run at the crossings, and no bench but the offset bench of section 3.3 was run at a supply other than a crossing's own. No bench was run at the judged corners for this record. The figures of the judged corners are in the datasheet.
 
 ## 9. Run time
 
-The CPU time of each run, in seconds, is listed below. Each run used one thread, and up to three ran side by side on six cores.
+The time of each run, in seconds, is given below as the time between its deck and its log. Each run used one thread, and six ran side by side. The offset runs with mismatch of section 3.3 are not included.
 
 | Corner | preamp | decision | noise | aperture | kickback | hysteresis | core hysteresis | offset | All |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 3 | 37 | 2 | 104 | 108 | 585 | 78 | 16 | 934 |
-| ff_cold | 4 | 38 | 2 | 113 | 129 | 782 | 116 | 19 | 1202 |
-| ff_hot_low | 3 | 40 | 2 | 95 | 116 | 624 | 87 | 16 | 984 |
-| sf_cold | 3 | 36 | 2 | 105 | 120 | 633 | 83 | 17 | 1000 |
-| sf_hot | 4 | 37 | 2 | 112 | 130 | 617 | 83 | 18 | 1003 |
-| fs_cold | 3 | 36 | 2 | 104 | 118 | 646 | 76 | 17 | 1002 |
-| fs_hot | 4 | 36 | 2 | 107 | 130 | 648 | 84 | 19 | 1030 |
-| ss_cold_bcs | 4 | 37 | 2 | 105 | 112 | 645 | 70 | 16 | 990 |
-| ff_hot_wcs | 3 | 45 | 2 | 106 | 128 | 750 | 81 | 18 | 1132 |
-| all nine | 29 | 342 | 18 | 952 | 1091 | 5932 | 758 | 156 | 9277 |
+| ss_hot | 2 | 112 | 1 | 89 | 116 | 250 | 70 | 11 | 652 |
+| ff_cold | 2 | 114 | 1 | 86 | 133 | 306 | 85 | 10 | 737 |
+| ff_hot_low | 2 | 109 | 1 | 83 | 118 | 241 | 71 | 11 | 636 |
+| sf_cold | 2 | 103 | 1 | 82 | 116 | 245 | 69 | 10 | 628 |
+| sf_hot | 2 | 112 | 1 | 82 | 126 | 251 | 83 | 10 | 668 |
+| fs_cold | 2 | 97 | 1 | 79 | 115 | 252 | 69 | 9 | 625 |
+| fs_hot | 3 | 109 | 1 | 84 | 125 | 275 | 80 | 10 | 686 |
+| ss_cold_bcs | 2 | 111 | 1 | 86 | 117 | 268 | 72 | 10 | 666 |
+| ff_hot_wcs | 2 | 124 | 1 | 92 | 144 | 291 | 87 | 17 | 758 |
+| all nine | 19 | 993 | 8 | 763 | 1109 | 2378 | 686 | 99 | 6056 |

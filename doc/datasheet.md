@@ -4,7 +4,7 @@
 
 tekflash is one photomultiplier pixel channel for a photon-counting imaging chip, drawn as a hard macro for IHP SG13G2 on sg13_lv devices. The PMT input, at a 0.80 V baseline, is compared with seven thresholds 20 mV apart, from 20 mV to 140 mV below the baseline, on the rising edges of two complementary 500 MHz clocks. The channel therefore gives a 7-bit thermometer code at 1 GS/s. A slice's output Q is 1 when the input lies below its threshold, and the code at a sampling instant is the number of slices of that phase whose Q is 1. Offsets are untrimmed.
 
-The thresholds come from an rppd ladder of eight equal segments between the references VRT and VRB, with a cap_cmim on every tap. A transmission-gate mux puts either the PMT pin or the tester pin on the input bus, which runs past the seven cores. Each core holds its own bias cell, a cascoded NMOS preamplifier split into one half for each slice, and the two slices of one threshold. A slice is a clocked StrongArm (SA1) on its preamplifier half, a reduced second StrongArm (SA2) fired by a completion gate on SA1's outputs, and a NAND RS latch, after the modified StrongArm of the parent design ("PulseNet: A Parallel Flash Sampler and Digital Processor IC for Optical SETI", Section II). The bus and the taps see only gates that never switch, so each slice's clocked kick lands on its preamplifier's outputs and stays off the PMT pin.
+The thresholds come from an rppd ladder of eight equal segments between the references VRT and VRB, with a cap_cmim on every tap. A transmission-gate mux puts either the PMT pin or the tester pin on the input bus, which runs past the seven cores. Each core holds its own bias cell, a cascoded NMOS preamplifier split into one half for each slice, and the two slices of one threshold. A slice is a clocked StrongArm (SA1) on its preamplifier half, a reduced second StrongArm (SA2) fired by a completion gate on SA1's outputs, and a NAND RS latch, after the modified StrongArm of the parent design ("PulseNet: A Parallel Flash Sampler and Digital Processor IC for Optical SETI", Section II). Each bias cell sets the preamplifier's cascode gates (VCAS) with a PMOS source follower of its core's own tap, so the pair keeps its drain-source voltage on every tap from 1.08 to 1.32 V. The bus and the taps carry only gates, so each slice's clocked kick lands on its preamplifier's outputs and reaches the PMT pin and the taps only back through the preamplifier and the follower's gate.
 
 ```
  PMT  --50R--+                         +-- tf_core 1 -- QA1 QB1
@@ -13,7 +13,7 @@ The thresholds come from an rppd ladder of eight equal segments between the refe
  TESTEN ------------+                  +-- tf_core 7 -- QA7 QB7
  VRT --1R-- tf_ladder -- VREF1..VREF7 (8 x 38 ohm, 0.5 pF cap_cmim on each tap)
  VRB --1R--/
- tf_core: tf_bias -> VBN, VCAS
+ tf_core: tf_bias (follower of VREF) -> VBN, VCAS
           tf_pre (VIN against VREF) -> VPA/VNA -> slice A on CKA -> QA
                                     -> VPB/VNB -> slice B on CKB -> QB
  slice:   tf_clkbuf -> tf_sa1 -> tf_done -> tf_sa2 -> tf_rslatch -> Q
@@ -69,15 +69,15 @@ Every row of the specification is given below with its figure at each corner. Th
 | Whole channel, 3 ns pulses of 10 to 150 mV through 50 ohm, worst code error at any sampling instant | at most 1 LSB | 1 | 1 | 1 | tf_core extracted | met |
 | Whole channel, thermometer codes with a bubble | at most 0 count | 0 | 0 | 0 | tf_core extracted | met |
 | Whole channel, sampling instants judged | at least 64 count | 73 | 73 | 73 | tf_core extracted | met |
-| Offset sigma of one slice, untrimmed, extracted, at the worst corner | at most 5 mV | 2.847 | 2.743 | 3.018 | tf_core extracted | met |
-| Offset sigma of one slice, untrimmed, stretch | at most 3 mV | 2.847 | 2.743 | 3.018 | tf_core extracted | missed (stretch) |
-| Clock edge to valid RS output at 5 mV overdrive, extracted, slow corner, 1.08 V | at most 0.9 ns |  | 0.7301 (temp=-40), 0.7096 (temp=85) |  | tf_core extracted | met |
-| Trip-point shift after an opposite decision of 50 mV, extracted | at most 1 mV | 0.375 | 0.75 | 0.2812 | tf_core extracted | met |
-| Peak kickback at the PMT input pin, driven through 50 ohm | at most 4 mV | 0.8635 | 0.7139 | 1.493 | tf_core extracted | met |
-| Test-mode thresholds on the extracted slice, 0.25 mV steps, 16-clock window, against a transistor bisection of each trip point | at most 1 mV | 0.0859 | 0.1016 | 0.0703 | tf_core extracted | met |
-| Channel power at 1 GS/s, 1.2 V, 27 C, 0.80 V baseline | at most 10 mW | 4.147 |  |  | tf_core extracted | met |
-| Input-referred noise, rms, estimated from .noise | at most 0.6 mV | 0.2531 | 0.2408 | 0.2728 | estimate on schematic | met (stretch) |
-| Model's test-mode thresholds against the transistors' trip points, worst difference | at most 1 mV | 0.224 | 0.3118 | 0.1145 | model against tf_core extracted | met |
+| Offset sigma of one slice, untrimmed, extracted, at the worst corner | at most 5 mV | 2.787 | 2.632 | 3.044 | tf_core extracted | met |
+| Offset sigma of one slice, untrimmed, stretch | at most 3 mV | 2.787 | 2.632 | 3.044 | tf_core extracted | missed (stretch) |
+| Clock edge to valid RS output at 5 mV overdrive, extracted, slow corner, 1.08 V | at most 0.9 ns |  | 0.7293 (temp=-40), 0.7036 (temp=85) |  | tf_core extracted | met |
+| Trip-point shift after an opposite decision of 50 mV, extracted | at most 1 mV | 0.4688 | 0.75 | 0.2812 | tf_core extracted | met |
+| Peak kickback at the PMT input pin, driven through 50 ohm | at most 4 mV | 0.7856 | 0.588 | 1.618 | tf_core extracted | met |
+| Test-mode thresholds on the extracted slice, 0.25 mV steps, 16-clock window, against a transistor bisection of each trip point | at most 1 mV | 0.0547 | 0.0859 | 0.0703 | tf_core extracted | met |
+| Channel power at 1 GS/s, 1.2 V, 27 C, 0.80 V baseline | at most 10 mW | 4.117 |  |  | tf_core extracted | met |
+| Input-referred noise, rms, estimated from .noise | at most 0.6 mV | 0.2517 | 0.2396 | 0.2726 | estimate on schematic | met (stretch) |
+| Model's test-mode thresholds against the transistors' trip points, worst difference | at most 1 mV | 0.224 | 0.3219 | 0.1451 | model against tf_core extracted | met |
 | Self-checking sequencer bench around the model, failed checks | at most 0 count | 0 |  |  | RTL in Icarus | met |
 | Self-checking sequencer bench, checks made | at least 100 count | 14614 |  |  | RTL in Icarus | met |
 | Outputs unknown after reset, Icarus | at most 0 count | 0 |  |  | RTL in Icarus | met |
@@ -86,46 +86,50 @@ Every row of the specification is given below with its figure at each corner. Th
 | Sequencer setup slack, fast corner, 5% derate | at least 0 ns | 0.79 |  |  | routed, OpenSTA | met |
 | Sequencer hold slack, fast corner, 5% derate | at least 0 ns | 0.1242 |  |  | routed, OpenSTA | met |
 | Sequencer detailed-route violations | at most 0 count | 0 |  |  | routed, OpenSTA | met |
-| PMT pin with a 150 mV step between two samples of one phase, running clocks less stopped clocks | at most 4 mV | 0.9115 | 0.7415 | 1.529 | tf_core extracted | met |
-| taps 1, 4 and 7 at every sampling instant from one period after either edge of a 150 mV pulse, against their idle level | at most 0.5 mV | 0.0072 | 0.0095 | 0.0145 | tf_core extracted | met |
-| Offset sigma of slice B, untrimmed, extracted, at the worst corner | at most 5 mV | 2.668 | 2.448 | 3.14 | tf_core extracted | met |
-| Offset sigma of slice B, untrimmed, stretch | at most 3 mV | 2.668 | 2.448 | 3.14 | tf_core extracted | missed (stretch) |
+| PMT pin with a 150 mV step between two samples of one phase, running clocks less stopped clocks | at most 4 mV | 0.8437 | 0.6114 | 1.657 | tf_core extracted | met |
+| taps 1, 4 and 7 at every sampling instant from one period after either edge of a 150 mV pulse, against their idle level | at most 0.5 mV | 0.0205 | 0.009 | 0.0297 | tf_core extracted | met |
+| Offset sigma of slice B, untrimmed, extracted, at the worst corner | at most 5 mV | 2.552 | 2.562 | 2.557 | tf_core extracted | met |
+| Offset sigma of slice B, untrimmed, stretch | at most 3 mV | 2.552 | 2.562 | 2.557 | tf_core extracted | met (stretch) |
+| Offset sigma of slice A, untrimmed, extracted, tap 1, ff at 85 C and 1.08 V | at most 5 mV |  |  | 3.523 (tap=1 vdd=1.08) | tf_core extracted | met |
+| Offset sigma of slice B, untrimmed, extracted, tap 1, ff at 85 C and 1.08 V | at most 5 mV |  |  | 2.91 (tap=1 vdd=1.08) | tf_core extracted | met |
 | Slices of the offset bench whose search ends at its 50 mV bracket or that answer the reference wrongly, in every sample | at most 0 count | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8), 0 (sample 9), 0 (sample 10), 0 (sample 11), 0 (sample 12), 0 (sample 13), 0 (sample 14), 0 (sample 15), 0 (sample 16), 0 (sample 17), 0 (sample 18), 0 (sample 19), 0 (sample 20), 0 (sample 21), 0 (sample 22), 0 (sample 23), 0 (sample 24), 0 (sample 25), 0 (sample 26), 0 (sample 27), 0 (sample 28), 0 (sample 29), 0 (sample 30) | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8), 0 (sample 9), 0 (sample 10), 0 (sample 11), 0 (sample 12), 0 (sample 13), 0 (sample 14), 0 (sample 15), 0 (sample 16), 0 (sample 17), 0 (sample 18), 0 (sample 19), 0 (sample 20), 0 (sample 21), 0 (sample 22), 0 (sample 23), 0 (sample 24), 0 (sample 25), 0 (sample 26), 0 (sample 27), 0 (sample 28), 0 (sample 29), 0 (sample 30) | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8), 0 (sample 9), 0 (sample 10), 0 (sample 11), 0 (sample 12), 0 (sample 13), 0 (sample 14), 0 (sample 15), 0 (sample 16), 0 (sample 17), 0 (sample 18), 0 (sample 19), 0 (sample 20), 0 (sample 21), 0 (sample 22), 0 (sample 23), 0 (sample 24), 0 (sample 25), 0 (sample 26), 0 (sample 27), 0 (sample 28), 0 (sample 29), 0 (sample 30) | tf_core extracted | met |
 | static error of the worst tap from the ladder's .op, 1 ohm reference sources | at most 0.5 mV | 0.3891 | 0.3586 | 0.4248 | ladder schematic, .op | met |
-| Aperture at taps 1, 4 and 7 on a 150 mV/ns edge through 50 ohm, clock path included, largest distance from the channel judge's aperture | at most 50 ps | 12.88 | 34.57 | 14.95 | tf_core extracted | met |
-| Model's test-mode thresholds against the transistors' trip points under mismatch, taps 1, 4 and 7, worst difference | at most 1 mV | 0.2217 (sample 1), 0.1752 (sample 2), 0.186 (sample 3) |  |  | model against tf_core extracted | met |
-| Drawn core, trip-point shift after an opposite decision of 50 mV by both slices, extracted | at most 1 mV | 0.2344 | 0.4219 | 0.1172 | tf_core extracted | met |
+| Aperture at taps 1, 4 and 7 on a 150 mV/ns edge through 50 ohm, clock path included, largest distance from the channel judge's aperture | at most 50 ps | 12.76 | 34 | 13.69 | tf_core extracted | met |
+| Model's test-mode thresholds against the transistors' trip points under mismatch, taps 1, 4 and 7, worst difference | at most 1 mV | 0.2213 (sample 1), 0.2301 (sample 2), 0.206 (sample 3) |  |  | model against tf_core extracted | met |
+| Drawn core, trip-point shift after an opposite decision of 50 mV by both slices, extracted | at most 1 mV | 0.2344 | 0.4219 | 0.1406 | tf_core extracted | met |
 
-The table was generated from the CI run of f9c569d.
+The table was generated from the sign-off run of 8e6dd9f.
 <!-- end of generated results -->
 
 The noise figure comes from .noise of the preamplifier and of SA1 at the start of its integration, both integrated up to 1/(2 x 150 ps) and referred through the preamplifier's gain. It is an estimate, because ngspice has no periodic noise analysis, and its bench holds the schematic blocks.
 
-The preamplifier's design figures from the preamp bench (`signoff sim signoff/tekflash.toml preamp --corner C --samples 0`, schematic, on commit 77ac290) are given below. The bandwidth is that of a pair whose slice is in reset, which is when it tracks the bus. The headroom columns give the least drain-source voltage less Vdsat over taps 1 and 7 with the bus at 0.64 and 0.80 V. A negative figure is a device in triode.
+The preamplifier's design figures from the preamp bench (`signoff sim signoff/tekflash.toml preamp --corner C --samples 0`, schematic, on commit 8e6dd9f) are given below. The bandwidth is that of a pair whose slice is in reset, which is when it tracks the bus. The headroom columns give the least drain-source voltage less Vdsat over taps 1 and 7 with the bus at 0.64 and 0.80 V. A negative figure is a device in triode. The steered cascode is that of cores 2 and 7 with the bus at the 0.80 V baseline, against a 0.15 V target, and the pulse column that of core 1 with the bus at 0.64 V, which has the highest VCAS of the seven cores.
 
-| Corner | Gain over taps | Bandwidth | Tail headroom | Pair headroom, conducting device | Cascode Vds, steered |
+| Corner | Gain over taps | Bandwidth | VCAS at tap 4 | Tail headroom | Pair headroom, conducting device | Cascode Vds, steered | Cascode Vds, pulse |
+|---|---|---|---|---|---|---|---|
+| tt | 3.82 to 3.91 | 1.10 GHz | 1.101 V | 47 mV | -12 mV | 0.181 V | 0.121 V |
+| ss_cold | 3.88 to 4.00 | 1.02 GHz | 1.077 V | 44 mV | +16 mV | 0.213 V | 0.201 V |
+| ff_hot | 3.66 to 3.71 | 1.22 GHz | 1.085 V | 39 mV | -44 mV | 0.188 V | 0.121 V |
+
+The tail is 32 um in 16 fingers on a two-finger diode and keeps its saturation at every judged corner. VCAS follows the tap, so with the bus at the tap the pair keeps its saturation on every tap, and with the bus 20 mV above tap 1 its conducting device has 50 to 80 mV to spare. The one device in triode is the conducting device of core 7 fully steered at the baseline, where it decides nothing, and the case is listed in signoff/pending. In the pulse case the conducting half is the tap side, so the cascode's lower figure there passes the kick to the tap, which the ladder holds (project row tap_shift).
+
+At ff, 85 C and 1.08 V, the fast corner at the low end of the supply, the preamplifier has the least headroom, and the project rows offset_sigma_low_supply and offset_sigma_low_supply_b judge the offset sigma of both slices of tap 1 there over 30 samples. Tap 1 is the worst of the seven taps at that corner, whose sigmas run from 3.26 to 3.52 mV for slice A and from 2.76 to 2.91 mV for slice B (corner crossings record, section 3.3).
+
+The corner crossings that the judged corners leave out were run once for each block's shortest bench, outside CI, with the core extracted wherever a bench holds it. The record of the corner crossings gives every figure and command, and the summary is given below. The figures come from commit 8e6dd9f, and the offset sigma, the worse of slices A and B on tap 1 over 30 samples, was run at the two crossings at 85 C and 1.08 V only.
+
+| Crossing | Decision (5 mV), slower end | Whole-channel hysteresis | Offset sigma, tap 1 | Preamplifier gain, least | Kickback |
 |---|---|---|---|---|---|
-| tt | 3.74 to 3.83 | 1.11 GHz | 45 mV | -43 mV | 0.217 V |
-| ss_cold | 3.84 to 3.92 | 1.03 GHz | 41 mV | -39 mV | 0.274 V |
-| ff_hot | 3.62 to 3.68 | 1.22 GHz | 40 mV | -30 mV | 0.171 V |
+| ss, 85 C, 1.08 V | 0.729 ns | 0.66 mV | 3.07 mV | 2.97 (target 3.5) | 0.56 mV |
+| ff, -40 C, 1.32 V | 0.293 ns | 0.19 mV | not run | 4.95 | 1.21 mV |
+| ff, 85 C, 1.08 V | 0.437 ns | 0.28 mV | 3.52 mV | 2.96 (target 3.5) | 1.49 mV |
+| sf, -40 C, 1.08 V | 0.572 ns | 0.28 mV | not run | 3.87 | 0.80 mV |
+| sf, 85 C, 1.32 V | 0.354 ns | 0.38 mV | not run | 3.51 | 1.04 mV |
+| fs, -40 C, 1.08 V | 0.555 ns | 0.47 mV | not run | 4.18 | 0.63 mV |
+| fs, 85 C, 1.32 V | 0.352 ns | 0.47 mV | not run | 3.74 | 1.07 mV |
+| ss with bcs passives, -40 C | 0.735 ns | 0.38 mV | not run | 3.58 | 0.63 mV |
+| ff with wcs passives, 85 C | 0.294 ns | 0.84 mV | not run | 4.00 | 1.95 mV |
 
-The tail is 32 um in 16 fingers on a two-finger diode and keeps its saturation at every judged corner. The conducting device of a fully steered pair sits in triode, where it decides nothing, but the device that carries the 20 mV case (bus 20 mV above tap 1) is 18 to 20 mV short at tt and ss_cold, and the case is listed in signoff/pending.
-
-The corner crossings that the judged corners leave out were run once for each block's shortest bench, outside CI, with the core extracted wherever a bench holds it. The record of the corner crossings gives every figure and command, and the summary is given below. The figures come from commit 5662288, except the two hysteresis figures marked final, which were run again on the final drawing of the preamplifier outputs.
-
-| Crossing | Decision (5 mV), slower end | Whole-channel hysteresis | Preamplifier gain, least | Kickback |
-|---|---|---|---|---|
-| ss, 85 C, 1.08 V | 0.725 ns | 0.66 mV (final) | 2.48 (target 3.5) | 0.84 mV |
-| ff, -40 C, 1.32 V | 0.291 ns | 0.38 mV | 4.93 | 1.36 mV |
-| ff, 85 C, 1.08 V | 0.448 ns | 0.38 mV | 1.80 (target 3.5) | 1.31 mV |
-| sf, -40 C, 1.08 V | 0.571 ns | 0.47 mV | 3.67 | 1.08 mV |
-| sf, 85 C, 1.32 V | 0.353 ns | 0.66 mV | 3.52 | 1.02 mV |
-| fs, -40 C, 1.08 V | 0.561 ns | 0.66 mV | 3.06 (target 3.5) | 1.23 mV |
-| fs, 85 C, 1.32 V | 0.349 ns | 0.75 mV | 3.72 | 0.93 mV |
-| ss with bcs passives, -40 C | 0.729 ns | 0.47 mV | 3.56 | 0.77 mV |
-| ff with wcs passives, 85 C | 0.293 ns | 0.75 mV (final) | 3.86 | 1.72 mV |
-
-Every crossing meets the decision, hysteresis and kickback rows, and the aperture row with the final drawing (section 5). The preamplifier's gain misses its 3.5 target at three crossings, where the pair runs out of headroom on tap 1 and the tail current falls with the supply and the temperature. Three attempts at the bias reached at best 3.04 at ff, 85 C and 1.08 V (corner crossings record, section 6.3), and the case is listed in signoff/pending.
+Every crossing meets the decision, hysteresis, kickback and aperture rows, and the two crossings at 85 C and 1.08 V meet the 5 mV offset rows on tap 1 with the sigmas above. The other seven crossings were not run with mismatch. The preamplifier's gain misses its 3.5 target at those two crossings, where the pair is in saturation and the gain is set by a tail current that falls with the supply, and the case is listed in signoff/pending.
 
 ## 5. Aperture delay
 
@@ -137,7 +141,7 @@ The channel bench judges every corner with one aperture delay of -234 ps, so the
 | ss_cold | 88 ps | 319, 326 and 356 ps | -231, -238 and -268 ps |
 | ff_hot | 47 ps | 265, 269 and 276 ps | -219, -222 and -230 ps |
 
-The judged corners span -219 to -268 ps and the corner crossings -196 to -270 ps (corner crossings record, section 6.5), so -234 ps lies within 34 ps of every judged figure and 38 ps of every crossing, against the 50 ps of the project row aperture_error. That row is derived from the LSB: 50 ps is 7.5 mV on a 150 mV/ns edge, which with a 3-sigma offset of 9.75 mV and 3 mV of systematic error keeps a sample within 20 mV. The widest spread is at ss_cold, where the mux's PMOS has the least gate drive near tap 7. The mux's PMT gate is 120 um for that reason.
+The judged corners span -219 to -268 ps and the corner crossings -194 to -270 ps (corner crossings record, section 5.1), so -234 ps lies within 34 ps of every judged figure and 41 ps of every crossing, against the 50 ps of the project row aperture_error. That row is derived from the LSB: 50 ps is 7.5 mV on a 150 mV/ns edge, which with a 3-sigma offset of 9.75 mV and 3 mV of systematic error keeps a sample within 20 mV. The widest spread is at ss_cold, where the mux's PMOS has the least gate drive near tap 7. The mux's PMT gate is 120 um for that reason.
 
 ## 6. Test mode and extractor
 
@@ -187,23 +191,23 @@ for a descending staircase. An ascending staircase adds hysteresis(k, phase), th
 
 The test path holds one core, which serves every judged tap at its tap's common mode. The model's tests therefore catch a model with slice A's and B's offsets exchanged, dropped or reversed on a stored record of one mismatch sample (tt sample 2, tests/cases/model_mismatch_tt.json, written by tests/cases/model_record.sh), but not a model that takes each offset at the neighbouring tap, whose offsets differ by under 0.1 mV on one core. That case stays in the tests as an expected failure and is listed in signoff/pending.
 
-The parameters of the three corners are committed in tekflash/parameters, as the model bench of commit f36b5f4, which then fitted all seven taps, wrote them in the CI run of that commit, and are summarised below. The design has not changed since; the fit has since moved to reltol 1e-3, which moves the test path's trips at tt by at most 0.05 mV (section 11), and `make model-parameters` has not been run again. The bisections resolve 0.1 mV, so each offset and hysteresis is known to about 0.05 mV. With no mismatch every core is alike, and the slices differ by their tap's common mode and phase only. The table's last two columns are the model bench's figures in the CI run of f9c569d, which fits taps 1, 4 and 7 only.
+The parameters of the three corners are committed in tekflash/parameters, as `make model-parameters` wrote them on commit 8e6dd9f with the model_fit bench, and are summarised below. The bisections resolve 0.1 mV, so each offset and hysteresis is known to about 0.05 mV. With no mismatch every core is alike, and the slices differ by their tap's common mode and phase only. The table's last two columns are the model_fit bench's figures of the same runs, over all fourteen slices.
 
 | Corner | Offset | Hysteresis | Ladder error | Noise | model.error_mv | Model trip against transistors |
 |---|---|---|---|---|---|---|
-| tt | 0.14 to 0.23 mV | 0.20 to 0.39 mV | -0.39 to 0.39 mV | 0.253 mV | 0.224 mV | 0.031 mV |
-| ss_cold | -0.14 to -0.05 mV | 0.48 to 0.67 mV | -0.36 to 0.36 mV | 0.241 mV | 0.312 mV | 0.031 mV |
-| ff_hot | 0.23 to 0.42 mV | 0.20 to 0.20 mV | -0.42 to 0.42 mV | 0.273 mV | 0.115 mV | 0.031 mV |
+| tt | 0.05 to 0.23 mV | 0.30 to 0.39 mV | -0.39 to 0.39 mV | 0.252 mV | 0.224 mV | 0.031 mV |
+| ss_cold | -0.14 to -0.05 mV | 0.48 to 0.67 mV | -0.36 to 0.36 mV | 0.240 mV | 0.322 mV | 0.031 mV |
+| ff_hot | 0.14 to 0.42 mV | 0.20 to 0.20 mV | -0.42 to 0.42 mV | 0.273 mV | 0.145 mV | 0.031 mV |
 
-The noiseless model trip lies within 0.03 mV of the transistors' at every corner. The model's test-mode threshold lies further off, up to 0.31 mV at ss_cold, because the hysteresis now follows the row's definition with the partner slice on the previous level, while the test-mode staircase keeps both slices on one level, and a slice whose hysteresis exceeds its noise latches on a noisy 1, which lifts the model's reading. With the partner on the trial level the hysteresis was at most 0.02 mV at tt, so the two definitions differ by up to about 0.37 mV there. The difference is not measured at the other corners. Under mismatch the three samples at tt agree within 0.18 to 0.22 mV, against offsets of up to 4.4 mV (project row model_agreement_mismatch in the same run).
+The noiseless model trip lies within 0.03 mV of the transistors' at every corner. The model's test-mode threshold lies further off, up to 0.32 mV at ss_cold, because the hysteresis now follows the row's definition with the partner slice on the previous level, while the test-mode staircase keeps both slices on one level, and a slice whose hysteresis exceeds its noise latches on a noisy 1, which lifts the model's reading. With the partner on the trial level the hysteresis was at most 0.02 mV at tt, so the two definitions differ by up to about 0.37 mV there. The difference is not measured at the other corners. Under mismatch the three samples at tt agree within 0.21 to 0.23 mV (project row model_agreement_mismatch in the sign-off run of 8e6dd9f).
 
-`make model` runs 100 000 pulses of the channel bench's shapes (3 ns at half height, 10 to 150 mV, 1 ns edges) at random arrival phases through each corner's parameters, with a seeded noise draw for every decision, and judges each sampling instant as the channel bench does, with the judge's aperture of -234 ps. Its record from the committed parameters is given below. The 1 LSB errors fall on the pulse edges, where the input crosses a tap within the slice's offset and noise of the sampling instant.
+`make model` runs 100 000 pulses of the channel bench's shapes (3 ns at half height, 10 to 150 mV, 1 ns edges) at random arrival phases through each corner's parameters, with a seeded noise draw for every decision, and judges each sampling instant as the channel bench does, with the judge's aperture of -234 ps. Its record from the committed parameters (`make model`, run on them) is given below. The 1 LSB errors fall on the pulse edges, where the input crosses a tap within the slice's offset and noise of the sampling instant.
 
 | Corner | Pulses | Instants | Worst code error | Instants 1 LSB off | 2 LSB or more | Bubbles |
 |---|---|---|---|---|---|---|
-| tt | 100 000 | 1 200 000 | 1 LSB | 2527 | 0 | 0 |
-| ss_cold | 100 000 | 1 200 000 | 1 LSB | 2673 | 0 | 0 |
-| ff_hot | 100 000 | 1 200 000 | 1 LSB | 2741 | 0 | 0 |
+| tt | 100 000 | 1 200 000 | 1 LSB | 2436 | 0 | 0 |
+| ss_cold | 100 000 | 1 200 000 | 1 LSB | 2595 | 0 | 0 |
+| ff_hot | 100 000 | 1 200 000 | 1 LSB | 2657 | 0 | 0 |
 
 ## 8. Sequencer
 
@@ -212,14 +216,14 @@ tf_seq is checked by a self-checking testbench in Icarus around the model: the s
 The routed sequencer is timed by OpenSTA with its extracted parasitics, one library corner at a time, with a 5 % derate early and late on cells and nets. The slow library is at 1.08 V and 125 C, the fast one at 1.32 V and -40 C. The flow's OpenRCX rules hold one corner, so both libraries use the same nominal parasitics. Its power is the flow's report at the slow library with OpenSTA's default switching activity. Its figures are those of the flow rows in section 4.
 
 <!-- routed sequencer: generated by make datasheet (doc/datasheet.py) from the flow bench -->
-The routed block holds 189 cells, 27 of them flip-flops, with 2921 um2 of cell area in a 19600 um2 die, as the flow's final report gives them (flow bench, the CI run of f9c569d).
+The routed block holds 189 cells, 27 of them flip-flops, with 2921 um2 of cell area in a 19600 um2 die, as the flow's final report gives them (flow bench, the sign-off run of 8e6dd9f).
 <!-- end of generated routed sequencer -->
 
 Note that the CKB domain holds a single flip-flop, so the clock tree leaves it on the pin, and that the start synchroniser's first-to-second flip-flop path is the block's worst hold path at the fast library.
 
 ## 9. Layout
 
-The drawn core is tf_core: the bias cell, the preamplifier and both slices of one threshold. The preamplifier's pair is a cross-quad with dummies, its rppd loads are interleaved, and the SA1 pairs of the two slices share one common-centroid row pair. The slices are mirror images about the centre line. The layout is drawn by a KLayout script placing the kit's PCells, and passes the kit's DRC and LVS through `signoff run signoff/tf_core.toml`. The core measures 66.3 um by 148.0 um (9816 um2 in the CI run of commit d031d62). Each slice's two preamplifier outputs run on their own track spans with their spines 4.8 um apart and the VP cascodes outside the VN cascodes, which leaves 0.70 fF between slice A's outputs and 0.78 fF between slice B's, and each slice's output-side load segments sit on its own side of the load row. Slice B's VPB carries 18 um of extra track and slice A's VPA 6 um, set on each slice's systematic offset. Pair row B sits 1 um lower than pair row A, so that slice B's outer gate track runs 1.5 um under row A. Slice B's outputs still come down across slice A's SA1 straps, with 0.195 fF between them in the extraction, and without mismatch the two slices' offsets lie within 0.15 mV of each other (offset bench at the three corners). The mirrored drawing of slice B's outputs is listed in signoff/pending.
+The drawn core is tf_core: the bias cell, the preamplifier and both slices of one threshold. The preamplifier's pair is a cross-quad with dummies, its rppd loads are interleaved, and the SA1 pairs of the two slices share one common-centroid row pair. The slices are mirror images about the centre line. The layout is drawn by a KLayout script placing the kit's PCells, and passes the kit's DRC and LVS through `signoff run signoff/tf_core.toml`. The core measures 66.3 um by 153.7 um (10 194 um2 in the sign-off run of commit 8e6dd9f). The bias cell's VCAS follower sits in a PMOS row of its own above the bias resistors, its n-well on VDD. Each slice's two preamplifier outputs run on their own track spans with their spines 4.8 um apart and the VP cascodes outside the VN cascodes, which leaves 0.70 fF between slice A's outputs and 0.78 fF between slice B's, and each slice's output-side load segments sit on its own side of the load row. Slice B's VPB carries 18 um of extra track and slice A's VPA 6 um, set on each slice's systematic offset. Pair row B sits 1 um lower than pair row A, so that slice B's outer gate track runs 1.5 um under row A. Slice B's outputs still come down across slice A's SA1 straps, with 0.195 fF between them in the extraction, and without mismatch the two slices' offsets lie within 0.15 mV of each other (offset bench at the three corners). The mirrored drawing of slice B's outputs is listed in signoff/pending.
 
 Before it writes the GDS, the script computes the centre of every placed finger of eight matched groups, the preamplifier pairs of each slice and of both slices, the SA1 pairs likewise, and each slice's loads, and it stops with a centroid message when the nets of a group do not share one centre within 5 nm. LVS compares device classes and sizes and cannot see placement order, so the check holds the matching patterns that LVS passes. The fault layout_exchanged_pair exchanges two entries of slice A's preamplifier row and is caught by that check, and layout_crossed_drains crosses two drain wires and is caught by LVS.
 
@@ -249,6 +253,7 @@ Each bench's time is given below. The figures come from the run folders of the C
 |---|---|---|---|---|
 | channel | 140 s | 141 s | 162 s | 3 corners |
 | offset, both slices, one sample (mean of 30) | 10.9 s | 10.7 s | 11.0 s | 30 samples at 3 corners |
+| offset, tap 1 at 1.08 V, one sample (mean of 30) | | | 9.8 s | 30 samples at ff_hot, 1.08 V, in the sign-off run of 8e6dd9f beside five other runs |
 | decision, both slices, -40 C and 85 C | | 42 and 41 s | | ss_cold, and again in two faults |
 | hysteresis, two whole channels | 308 s | 282 s | 346 s | 3 corners |
 | kickback | 160 s | 141 s | 154 s | 3 corners |

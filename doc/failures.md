@@ -139,7 +139,7 @@ The planned fault stays entered, as a listed miss, and a second fault with the t
 
 ## 17. Preamplifier gain at the crossings
 
-The preamplifier's gain falls under its 3.5 target at three crossings, all at 1.08 V. The cause is the tail current (VDD - Vgs) / R, under which the saturated gain spreads over more than the 3.5 to 6 band allows between 1.08 V, 85 C and 1.32 V, -40 C. Three changes to the bias were tried on a copy and none was adopted. The figures and the attempts are in the corner crossings record, sections 2.1 and 6.3, and the case stays listed.
+The preamplifier's gain fell under its 3.5 target at three crossings, all at 1.08 V: 2.48 at ss, 85 C, 1.80 at ff, 85 C and 3.06 at fs, -40 C. Two causes added up. VCAS from two stacked diodes fed from VDD fell with the supply and put the pair into triode on the upper taps, and the tail current (VDD - Vgs) / R spreads the saturated gain over more than the 3.5 to 6 band allows between 1.08 V, 85 C and 1.32 V, -40 C. Three changes to the bias were tried on a copy and none was adopted (corner crossings record, section 6.2). The first cause is removed by the VCAS follower of section 21, which brings fs, -40 C to 4.18. The second remains at 85 C and 1.08 V, with 2.97 at ss and 2.96 at ff (corner crossings record, section 2), and the case stays listed.
 
 ## 18. The ladder's memory and the whole-channel hysteresis
 
