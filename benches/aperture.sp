@@ -60,12 +60,13 @@ Cqb7  qb7 0 5f
 * The preamplifier output of core k crosses zero when the bus passes its tap,
 * and its lag is taken from the instant the source passes the same tap. The
 * clock path runs from the CKB pin to slice B's SA1 tail clock, both at half
-* supply. A negative aperture means the channel decides on what the pin held
-* before the clock edge. SA1's clock is probed by its flat name in the
+* supply. The aperture, clock path less lag, leaves out SA1's integration after
+* its clock rises, so it is not the channel's sampling instant, which lies
+* nearer the clock edge. SA1's clock is probed by its flat name in the
 * extracted core.
 *
 * The apertures are also written to aperture.txt, where the bench's post
-* takes their largest distance from the channel judge's aperture. A measure
+* takes their largest distance from the channel judge's convention. A measure
 * that finds nothing voids the run, since the apertures rest on it.
 .control
 run

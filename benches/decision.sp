@@ -84,12 +84,14 @@ Cqbb7 qbb7 0 5f
 * rising at 7 and 11 ns, and slice B at its edges at 6 to 12 ns, Q falling
 * at 6 and 10 ns and rising at 8 and 12 ns. Each time starts at the half
 * period, so a slice that never switches reads 1 ns and a failed measure
-* cannot pass.
+* cannot pass. tdec_fast_ns, the fastest of all sixteen, gives the sequencer's
+* minimum input delay when run at the fast corner with full-scale overdrive.
 .control
 run
 meas tran vddv find v(vdd) at=0.5n
 let half = vddv / 2
 let diff = 10
+let tfast = 1e-9
 
 * copies 1 to 4: slice A at taps 1 and 7, slice B at taps 1 and 7
 let q_1 = v(qaa1)
@@ -133,6 +135,7 @@ foreach copy 1 2 3 4
     meas tran tfire when fire_$copy=$&half rise=1 td=$&tpin
     meas tran split find split_$copy at=$&tfire
     let tdec_$copy = max(tdec_$copy, min(tq - tpin, 1e-9))
+    let tfast = min(tfast, tq - tpin)
     let diff = min(diff, split)
   end
 end
@@ -140,6 +143,7 @@ let tdec_a_ns = max(tdec_1, tdec_2) * 1e9
 let tdec_b_ns = max(tdec_3, tdec_4) * 1e9
 let tdec_ns = max(tdec_a_ns, tdec_b_ns)
 let sa1_diff_mv = diff * 1e3
-print tdec_ns tdec_a_ns tdec_b_ns sa1_diff_mv
+let tdec_fast_ns = tfast * 1e9
+print tdec_ns tdec_a_ns tdec_b_ns sa1_diff_mv tdec_fast_ns
 .endc
 .end

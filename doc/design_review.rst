@@ -311,3 +311,23 @@ At ff, 85 C and 1.08 V the offset sigma of the tap-1 slices missed its row (R41)
      - minor
      - No capacitance is removed. The ladder's rows were run again with the follower in place.
      - Sign-off run: whole-channel hysteresis 0.47, 0.75 and 0.28 mV (0.375, 0.75 and 0.28 mV before) and tap shift as in R43, met. Crossings: hysteresis at most 0.84 mV (ff, 85 C, wcs passives), met.
+
+7. Corrections
+==============
+
+A reading of the documents against the runs found the statements below, with no row missed by them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and status
+   * - R45
+     - Documents called the aperture bench's figure the sampling instant, which SA1's integration moves nearer the edge; the sequencer's -min 0.3 ns exceeded the fastest clock-to-Q.
+     - minor
+     - Statements withdrawn; -min from the decision bench.
+     - Flow rows met.

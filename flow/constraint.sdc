@@ -41,11 +41,13 @@ set_load 0.010 [all_outputs]
 
 # The decision times are counted from the CKA and CKB pins, which also clock
 # the comparators, so the delays are given against the ideal pin edge and the
-# sequencer's own tree latency comes off the hold margin.
-set_input_delay -clock CKA -max 0.9 [get_ports {QA[*]}]
-set_input_delay -clock CKA -min 0.3 [get_ports {QA[*]}]
-set_input_delay -clock CKB -max 0.9 [get_ports {QB[*]}]
-set_input_delay -clock CKB -min 0.3 [get_ports {QB[*]}]
+# sequencer's own tree latency comes off the hold margin. The minimum is the
+# decision bench's fastest clock to Q at ff, -40 C, 1.32 V with 140 mV of
+# overdrive, the channel's full scale, 0.218 ns, rounded down.
+set_input_delay -clock CKA -max 0.9  [get_ports {QA[*]}]
+set_input_delay -clock CKA -min 0.21 [get_ports {QA[*]}]
+set_input_delay -clock CKB -max 0.9  [get_ports {QB[*]}]
+set_input_delay -clock CKB -min 0.21 [get_ports {QB[*]}]
 
 # ----------------------------------------------------------------------------
 # Tester inputs

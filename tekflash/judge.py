@@ -249,7 +249,7 @@ def main(argv=None):
     parser.add_argument("--vrt", type=float, help="top reference, V")
     parser.add_argument("--vrb", type=float, help="bottom reference, V")
     parser.add_argument("--aperture-ps", type=float, required=True,
-                        help="clock edge to sampling instant, ps")
+                        help="clock edge to the instant at which the source is read, ps")
     parser.add_argument("--start-ns", type=float, help="first clock edge judged, ns")
     parser.add_argument("--stop-ns", type=float, help="last clock edge judged, ns")
     args = parser.parse_args(argv)

@@ -185,7 +185,7 @@ Every corner meets the stretch row. The estimate is highest at ss_hot and ff_hot
 
 ### 5.1 Aperture
 
-The aperture bench (folders aperture_C) gives the clock path and the preamplifier's lag behind the PMT source on a 150 mV/ns edge at taps 1, 4 and 7, through the mux and the extracted core. The aperture is the clock path less the lag, and aperture_error_ps is its largest distance from the channel judge's aperture of -234 ps. The aperture_error row allows at most 50 ps. Times are in ps.
+The aperture bench (folders aperture_C) gives the clock path and the preamplifier's lag behind the PMT source on a 150 mV/ns edge at taps 1, 4 and 7, through the mux and the extracted core. The aperture is the clock path less the lag, and aperture_error_ps is its largest distance from the channel bench's convention of -234 ps. The figure leaves out the time that SA1 integrates after its clock rises, so it is not the instant at which the channel samples, which lies nearer the clock edge. The aperture_error row allows at most 50 ps. Times are in ps.
 
 | Corner | Clock path | Lag at tap 1 | Lag at tap 4 | Lag at tap 7 | Aperture at tap 1 | Aperture at tap 4 | Aperture at tap 7 | aperture_error_ps |
 |---|---|---|---|---|---|---|---|---|

@@ -133,15 +133,15 @@ Every crossing meets the decision, hysteresis, kickback and aperture rows, and t
 
 ## 5. Aperture delay
 
-The channel bench judges every corner with one aperture delay of -234 ps, so the code at each clock edge is compared with the PMT source 234 ps before the pin edge. The number is given once, in the channel's sign-off configuration, and the channel bench, the aperture bench, the model's pulse record and this datasheet's plots read it there. The aperture bench gives the clock path from the CKB pin to slice B's SA1 clock less the preamplifier's lag behind the source on a 150 mV/ns edge, for taps 1, 4 and 7. Each tap is read on the half whose slice is in reset through the crossing, which is when the half tracks the bus. The figures of the CI run of commit d031d62 are listed below.
+The channel bench compares the code at each clock edge with the PMT source 234 ps before the pin edge, at every corner. That -234 ps is the channel bench's convention, not a measured sampling instant. It is given once, in the channel's sign-off configuration, and the channel bench, the aperture bench, the model's pulse record and this datasheet's plots read it there. It was taken at the middle of the aperture bench's range. The aperture bench gives the clock path from the CKB pin to slice B's SA1 clock less the preamplifier's lag behind the source on a 150 mV/ns edge, for taps 1, 4 and 7, each tap read on the half whose slice is in reset through the crossing, which is when the half tracks the bus. That figure leaves out the time that SA1 integrates after its clock rises, while its preamplifier half still follows the bus, so the channel samples nearer the clock edge than the aperture bench's figure. The figures of the sign-off run of commit 8e6dd9f are listed below.
 
 | Corner | Clock path | Lag at tap 1, 4 and 7 | Aperture at tap 1, 4 and 7 |
 |---|---|---|---|
-| tt | 61 ps | 289, 294 and 307 ps | -229, -233 and -247 ps |
-| ss_cold | 88 ps | 319, 326 and 356 ps | -231, -238 and -268 ps |
-| ff_hot | 47 ps | 265, 269 and 276 ps | -219, -222 and -230 ps |
+| tt | 61 ps | 290, 293 and 307 ps | -229, -233 and -247 ps |
+| ss_cold | 88 ps | 317, 325 and 356 ps | -229, -237 and -268 ps |
+| ff_hot | 47 ps | 267, 269 and 276 ps | -220, -222 and -229 ps |
 
-The judged corners span -219 to -268 ps and the corner crossings -194 to -270 ps (corner crossings record, section 5.1), so -234 ps lies within 34 ps of every judged figure and 41 ps of every crossing, against the 50 ps of the project row aperture_error. That row is derived from the LSB: 50 ps is 7.5 mV on a 150 mV/ns edge, which with a 3-sigma offset of 9.75 mV and 3 mV of systematic error keeps a sample within 20 mV. The widest spread is at ss_cold, where the mux's PMOS has the least gate drive near tap 7. The mux's PMT gate is 120 um for that reason.
+The project row aperture_error holds the aperture bench's figure within 50 ps of the convention at taps 1, 4 and 7, so it bounds the spread of the clock path and the preamplifier's lag over taps and corners. The judged corners span -220 to -268 ps and the corner crossings -194 to -270 ps (corner crossings record, section 5.1), at most 34 ps and 41 ps from -234 ps. The row's limit is derived from the LSB: 50 ps is 7.5 mV on a 150 mV/ns edge, which with a 3-sigma offset of 9.75 mV and 3 mV of systematic error stays within 20 mV. The widest spread is at ss_cold, where the mux's PMOS has the least gate drive near tap 7. The mux's PMT gate is 120 um for that reason.
 
 ## 6. Test mode and extractor
 
@@ -213,7 +213,7 @@ The noiseless model trip lies within 0.03 mV of the transistors' at every corner
 
 tf_seq is checked by a self-checking testbench in Icarus around the model: the slices' decisions are drawn from the model's thresholds with a seeded generator while a tester staircase steps, and every COUNT and DONE is compared with the expectation in both windows, for every select code, with reset in mid-window and START during a count. A reset test starts from unknown inputs and fails on any unknown output bit after reset. The logic fault, a window one clock short, is caught by the same bench.
 
-The routed sequencer is timed by OpenSTA with its extracted parasitics, one library corner at a time, with a 5 % derate early and late on cells and nets. The slow library is at 1.08 V and 125 C, the fast one at 1.32 V and -40 C. The flow's OpenRCX rules hold one corner, so both libraries use the same nominal parasitics. Its power is the flow's report at the slow library with OpenSTA's default switching activity. Its figures are those of the flow rows in section 4.
+The routed sequencer is timed by OpenSTA with its extracted parasitics, one library corner at a time, with a 5 % derate early and late on cells and nets. The slow library is at 1.08 V and 125 C, the fast one at 1.32 V and -40 C. The flow's OpenRCX rules hold one corner, so both libraries use the same nominal parasitics. Its power is the flow's report at the slow library with OpenSTA's default switching activity. QA and QB arrive at most 0.9 ns after their clock pin, the decision_time row, and at least 0.21 ns after it, the fastest decision of the decision bench at ff, -40 C and 1.32 V with 140 mV of overdrive, the channel's full scale (0.218 ns, `signoff sim crossings/crossings.toml decision --corner ff_cold --at overdrive=140m`, tdec_fast_ns). With that bound the QA capture path is the worst hold path at the slow library. Its figures are those of the flow rows in section 4.
 
 <!-- routed sequencer: generated by make datasheet (doc/datasheet.py) from the flow bench -->
 The routed block holds 189 cells, 27 of them flip-flops, with 2921 um2 of cell area in a 19600 um2 die, as the flow's final report gives them (flow bench, the sign-off run of 8e6dd9f).
