@@ -113,7 +113,7 @@ The preamplifier's design figures from the preamp bench (`signoff sim signoff/te
 
 The tail is 32 um in 16 fingers on a two-finger diode and keeps its saturation at every judged corner. VCAS follows the tap, so with the bus at the tap the pair keeps its saturation on every tap, and with the bus 20 mV above tap 1 its conducting device has 50 to 80 mV to spare. The one device in triode is the conducting device of core 7 fully steered at the baseline, where it decides nothing, and the case is listed in signoff/pending. In the pulse case the conducting half is the tap side, so the cascode's lower figure there passes the kick to the tap, which the ladder holds (project row tap_shift).
 
-At ff, 85 C and 1.08 V, the fast corner at the low end of the supply, the preamplifier has the least headroom, and the project rows offset_sigma_low_supply and offset_sigma_low_supply_b judge the offset sigma of both slices of tap 1 there over 30 samples. Tap 1 is the worst of the seven taps at that corner, whose sigmas run from 3.26 to 3.52 mV for slice A and from 2.76 to 2.91 mV for slice B (corner crossings record, section 3.3).
+At ff, 85 C and 1.08 V, the fast corner at the low end of the supply, the preamplifier has the least headroom, and the project rows offset_sigma_low_supply and offset_sigma_low_supply_b judge the offset sigma of both slices of tap 1 there over 30 samples, with offset_stuck_low_supply counting stuck slices in every sample. Tap 1 is the worst of the seven taps at that corner, whose sigmas run from 3.26 to 3.52 mV for slice A and from 2.76 to 2.91 mV for slice B (corner crossings record, section 3.3).
 
 The corner crossings that the judged corners leave out were run once for each block's shortest bench, outside CI, with the core extracted wherever a bench holds it. The record of the corner crossings gives every figure and command, and the summary is given below. The figures come from commit 8e6dd9f, and the offset sigma, the worse of slices A and B on tap 1 over 30 samples, was run at the two crossings at 85 C and 1.08 V only.
 
