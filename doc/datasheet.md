@@ -92,13 +92,14 @@ Every row of the specification is given below with its figure at each corner. Th
 | Offset sigma of slice B, untrimmed, stretch | at most 3 mV | 2.552 | 2.562 | 2.557 | tf_core extracted | met (stretch) |
 | Offset sigma of slice A, untrimmed, extracted, tap 1, ff at 85 C and 1.08 V | at most 5 mV |  |  | 3.523 (tap=1 vdd=1.08) | tf_core extracted | met |
 | Offset sigma of slice B, untrimmed, extracted, tap 1, ff at 85 C and 1.08 V | at most 5 mV |  |  | 2.91 (tap=1 vdd=1.08) | tf_core extracted | met |
+| Slices of the offset bench on tap 1 at ff, 85 C and 1.08 V whose search ends at its bracket or that answer the reference wrongly, in every sample | at most 0 count |  |  | 0 (tap=1 vdd=1.08 sample 1), 0 (tap=1 vdd=1.08 sample 2), 0 (tap=1 vdd=1.08 sample 3), 0 (tap=1 vdd=1.08 sample 4), 0 (tap=1 vdd=1.08 sample 5), 0 (tap=1 vdd=1.08 sample 6), 0 (tap=1 vdd=1.08 sample 7), 0 (tap=1 vdd=1.08 sample 8), 0 (tap=1 vdd=1.08 sample 9), 0 (tap=1 vdd=1.08 sample 10), 0 (tap=1 vdd=1.08 sample 11), 0 (tap=1 vdd=1.08 sample 12), 0 (tap=1 vdd=1.08 sample 13), 0 (tap=1 vdd=1.08 sample 14), 0 (tap=1 vdd=1.08 sample 15), 0 (tap=1 vdd=1.08 sample 16), 0 (tap=1 vdd=1.08 sample 17), 0 (tap=1 vdd=1.08 sample 18), 0 (tap=1 vdd=1.08 sample 19), 0 (tap=1 vdd=1.08 sample 20), 0 (tap=1 vdd=1.08 sample 21), 0 (tap=1 vdd=1.08 sample 22), 0 (tap=1 vdd=1.08 sample 23), 0 (tap=1 vdd=1.08 sample 24), 0 (tap=1 vdd=1.08 sample 25), 0 (tap=1 vdd=1.08 sample 26), 0 (tap=1 vdd=1.08 sample 27), 0 (tap=1 vdd=1.08 sample 28), 0 (tap=1 vdd=1.08 sample 29), 0 (tap=1 vdd=1.08 sample 30) | tf_core extracted | met |
 | Slices of the offset bench whose search ends at its 50 mV bracket or that answer the reference wrongly, in every sample | at most 0 count | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8), 0 (sample 9), 0 (sample 10), 0 (sample 11), 0 (sample 12), 0 (sample 13), 0 (sample 14), 0 (sample 15), 0 (sample 16), 0 (sample 17), 0 (sample 18), 0 (sample 19), 0 (sample 20), 0 (sample 21), 0 (sample 22), 0 (sample 23), 0 (sample 24), 0 (sample 25), 0 (sample 26), 0 (sample 27), 0 (sample 28), 0 (sample 29), 0 (sample 30) | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8), 0 (sample 9), 0 (sample 10), 0 (sample 11), 0 (sample 12), 0 (sample 13), 0 (sample 14), 0 (sample 15), 0 (sample 16), 0 (sample 17), 0 (sample 18), 0 (sample 19), 0 (sample 20), 0 (sample 21), 0 (sample 22), 0 (sample 23), 0 (sample 24), 0 (sample 25), 0 (sample 26), 0 (sample 27), 0 (sample 28), 0 (sample 29), 0 (sample 30) | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8), 0 (sample 9), 0 (sample 10), 0 (sample 11), 0 (sample 12), 0 (sample 13), 0 (sample 14), 0 (sample 15), 0 (sample 16), 0 (sample 17), 0 (sample 18), 0 (sample 19), 0 (sample 20), 0 (sample 21), 0 (sample 22), 0 (sample 23), 0 (sample 24), 0 (sample 25), 0 (sample 26), 0 (sample 27), 0 (sample 28), 0 (sample 29), 0 (sample 30) | tf_core extracted | met |
 | static error of the worst tap from the ladder's .op, 1 ohm reference sources | at most 0.5 mV | 0.3891 | 0.3586 | 0.4248 | ladder schematic, .op | met |
 | Aperture at taps 1, 4 and 7 on a 150 mV/ns edge through 50 ohm, clock path included, largest distance from the channel judge's aperture | at most 50 ps | 12.76 | 34 | 13.69 | tf_core extracted | met |
 | Model's test-mode thresholds against the transistors' trip points under mismatch, taps 1, 4 and 7, worst difference | at most 1 mV | 0.2213 (sample 1), 0.2301 (sample 2), 0.206 (sample 3) |  |  | model against tf_core extracted | met |
 | Drawn core, trip-point shift after an opposite decision of 50 mV by both slices, extracted | at most 1 mV | 0.2344 | 0.4219 | 0.1406 | tf_core extracted | met |
 
-The table was generated from the sign-off run of bd5be8d.
+The table was generated from the sign-off run of e8e299a.
 <!-- end of generated results -->
 
 The noise figure comes from .noise of the preamplifier and of SA1 at the start of its integration, both integrated up to 1/(2 x 150 ps) and referred through the preamplifier's gain. It is an estimate, because ngspice has no periodic noise analysis, and its bench holds the schematic blocks.
@@ -216,7 +217,7 @@ tf_seq is checked by a self-checking testbench in Icarus around the model: the s
 The routed sequencer is timed by OpenSTA with its extracted parasitics, one library corner at a time, with a 5 % derate early and late on cells and nets. The slow library is at 1.08 V and 125 C, the fast one at 1.32 V and -40 C. The flow's OpenRCX rules hold one corner, so both libraries use the same nominal parasitics. Its power is the flow's report at the slow library with OpenSTA's default switching activity. QA and QB arrive at most 0.9 ns after their clock pin, the decision_time row, and at least 0.21 ns after it, the fastest decision of the decision bench at ff, -40 C and 1.32 V with 140 mV of overdrive, the channel's full scale (0.218 ns, `signoff sim crossings/crossings.toml decision --corner ff_cold --at overdrive=140m`, tdec_fast_ns). With that bound the QA capture path is the worst hold path at the slow library. Its figures are those of the flow rows in section 4.
 
 <!-- routed sequencer: generated by make datasheet (doc/datasheet.py) from the flow bench -->
-The routed block holds 189 cells, 27 of them flip-flops, with 2921 um2 of cell area in a 19600 um2 die, as the flow's final report gives them (flow bench, the sign-off run of bd5be8d).
+The routed block holds 189 cells, 27 of them flip-flops, with 2921 um2 of cell area in a 19600 um2 die, as the flow's final report gives them (flow bench, the sign-off run of e8e299a).
 <!-- end of generated routed sequencer -->
 
 Note that the CKB domain holds a single flip-flop, so the clock tree leaves it on the pin, and that the start synchroniser's first-to-second flip-flop path is the block's worst hold path at the fast library.
