@@ -327,7 +327,7 @@ A reading of the documents against the runs found the statements below, with no 
      - Fix
      - Covering run and status
    * - R45
-     - Documents called the aperture bench's figure the sampling instant, which SA1's integration moves nearer the edge; the sequencer's -min 0.3 ns exceeded the fastest clock-to-Q.
+     - Documents called the aperture bench's figure the sampling instant; SA1 integrates after its clock. The sequencer's -min 0.3 ns exceeded the fastest clock-to-Q.
      - minor
      - Statements withdrawn; -min from the decision bench.
-     - Flow rows met.
+     - Flow, sign-off run of bd5be8d: met.
